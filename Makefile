@@ -1,0 +1,32 @@
+# denim-slope steps
+
+XSCHEM ?= xschem
+MAGIC ?= magic
+PYTHON ?= python3
+
+.PHONY: all schematic layout signoff test clean
+
+# Build every view
+all: schematic layout
+
+# Write sizes into the schematic and netlist it
+schematic:
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory' --script xschem/build.tcl
+
+# Draw the layout from the sizes
+layout:
+	mkdir -p build/gds build/mag
+	$(MAGIC) -dnull -noconsole -rcfile .magicrc layout/error_amp.tcl
+
+# Sign off what exists
+signoff: schematic layout
+	signoff run signoff/shuntldo.toml
+
+# Run the tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Remove built files
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+error_amp loop gain
+
+* Supply and bias
+Vvin vin 0 {vin}
+Ibias vin ibias 5u
+
+* Device under test
+xdut vin 0 vref fb pg ibias error_amp
+
+* Hold FB at the reference
+Vfb fb 0 0.9
+
+* Close the loop with PG at vin - 1.0 V
+* The shift is the gap between PG and the 0.9 V that VREF settles at.
+* The inductor closes the loop at DC and opens it for the AC sweep.
+Vshift pg shifted {vin - 1.9}
+Lloop shifted vref 1G
+
+* Inject the drive at VREF
+Cinject drive vref 1
+Vdrive drive 0 dc 0 ac 1
+
+* Load PG with the pass device gate
+Cgate pg 0 5.3p
+
+.control
+set num_threads=1
+ac dec 50 1 1G
+
+* Form the loop gain
+let loop = -v(pg)/v(vref)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+
+* Measure gain, crossover and margin
+meas ac gain_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_phase find loop_phase when loop_db=0
+let crossover_mhz = crossover_hz/1e6
+let pm_deg = 180 + crossover_phase
+echo "crossover_mhz = $&crossover_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+
+.end

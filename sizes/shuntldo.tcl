@@ -1,0 +1,26 @@
+# Shunt-LDO sizes
+
+# Starting sizes for the error amplifier, chosen from the probes in
+# doc/error_amp.rst, until the sizing engine writes this file.
+# W is the total width in um, L the length in um, nf the finger count.
+
+set sizes {
+    error_amp {
+        MBIAS      {model nfet_01v8 W 2 L 2 nf 1}
+        MTAIL      {model nfet_01v8 W 16 L 2 nf 8}
+        MSINK      {model nfet_01v8 W 2 L 2 nf 1}
+        MSTACK1    {model pfet_01v8_lvt W 2 L 0.75 nf 1}
+        MSTACK2    {model pfet_01v8_lvt W 2 L 0.75 nf 1}
+        MFB        {model nfet_01v8 W 40 L 1 nf 4}
+        MREF       {model nfet_01v8 W 40 L 1 nf 4}
+        MLOAD1     {model pfet_01v8_lvt W 8 L 0.75 nf 1}
+        MLOAD2     {model pfet_01v8_lvt W 8 L 0.75 nf 1}
+        MMIRROR    {model pfet_01v8_lvt W 8 L 0.75 nf 1}
+        MCASMIRROR {model pfet_01v8_lvt W 8 L 0.75 nf 1}
+        MNDIODE    {model nfet_01v8 W 4 L 0.75 nf 1}
+        MPULLDOWN  {model nfet_01v8 W 20 L 0.75 nf 5}
+        MCASN      {model nfet_g5v0d10v5 W 20 L 0.5 nf 2}
+        MPULLUP    {model pfet_01v8_lvt W 40 L 0.75 nf 5}
+        MCASP      {model pfet_01v8_lvt W 40 L 0.75 nf 5}
+    }
+}

@@ -1,0 +1,72 @@
+# denim-slope
+
+denim-slope designs a Shunt-LDO regulator for serially powered front-end chips on SKY130. The regulator takes a constant input current Iin of 10 to 20 mA, regulates its output at 1.2 V, and holds its input on the line Vin = Vofs + Reff * Iin, so that chips placed in parallel share the current. denim-slope is a Tcl package that runs in xschem and Magic 8.3 and drives ngspice 45. It characterises the kit's devices, sizes the regulator, draws its schematic and layout from the same sizes, and proves it with the project's sign-off.
+
+## Tools
+
+| Tool | Version | Use |
+|---|---|---|
+| xschem | 3.4 | schematics and netlists |
+| Magic | 8.3 | layout, DRC and extraction |
+| ngspice | 45 | every bench |
+| netgen | 1.5 | layout against schematic |
+| KLayout | 0.30 | the kit's DRC deck |
+| tclsh with tcllib | Tcl 8.6 | the denimslope package and its tcltest suite |
+| python3 with pytest | 3.11 or later | the tests |
+| signoff | installed | the project's sign-off |
+
+The kit is sky130A under $PDK_ROOT.
+
+signoff judges what the project has built and builds nothing itself. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, and the design is not signed off yet.
+
+## Running it
+
+On a fresh machine, from the project root, you run the main job with
+
+    make signoff
+
+It builds every netlist and layout from source and then runs `signoff run signoff/shuntldo.toml` whole. It fails when signoff fails.
+
+You run the tests with
+
+    make test
+
+which runs `python3 -m pytest -q tests`. That one run covers the pytest tests and the tcltest suite.
+
+xschem in batch mode needs a .xschem folder in your HOME, so create it first with `mkdir -p $HOME/.xschem`.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
+| layout | draws the layout from the sizes with Magic into build/gds |
+| signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
+| test | runs the pytest and tcltest suites |
+
+## Using the package
+
+In tclsh you load the package with
+
+    lappend auto_path tcl
+    package require denimslope
+
+xschem loads it through xschem/xschemrc, and Magic through .magicrc, so start them from the project root:
+
+    xschem --rcfile xschem/xschemrc
+    magic -rcfile .magicrc
+
+## Where things live
+
+| Folder | Contents |
+|---|---|
+| tcl/denimslope | the package (tables, sizing, compensation, shunt model, schematic and layout writers) |
+| specs | spec dicts |
+| sizes | generated sizes, committed |
+| xschem | schematics, symbols and xschemrc |
+| layout | Magic Tcl generators |
+| benches | ngspice decks and their post-processing |
+| signoff | configuration, locked limits copy, pending list |
+| tests | pytest and tcltest, with tests/cases (own inputs), tests/fixtures (files from elsewhere) and tests/faults (patches) |
+| doc | user guide, datasheet and design review |
+| build | everything the make targets write, ignored by git |
