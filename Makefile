@@ -12,7 +12,7 @@ all: schematic layout
 # Write sizes into the schematic and netlist it
 schematic:
 	mkdir -p $(HOME)/.xschem build/netlist
-	$(XSCHEM) -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory' --script xschem/build.tcl
+	$(XSCHEM) -r -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --script xschem/build.tcl
 
 # Draw the layout from the sizes
 layout:

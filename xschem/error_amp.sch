@@ -109,7 +109,7 @@ C {devices/ipin.sym} -80 -380 0 0 {name=p1 lab=VIN}
 C {devices/ipin.sym} -80 60 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -320 0 0 {name=MSTACK1
 W=2
-L=0.5
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 220 -320 0 1 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 140 -270 0 0 {name=l2 sig_type=std_logic lab=stack}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -220 0 0 {name=MSTACK2
 W=2
-L=0.5
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -147,8 +147,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -20 -70 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -80 -120 0 0 {name=p3 lab=IBIAS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -320 0 0 {name=MLOAD1
-W=6
-L=0.5
+W=8
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -157,8 +157,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -320 0 1 {name=l7 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -270 0 0 {name=l8 sig_type=std_logic lab=load1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -320 0 1 {name=MLOAD2
-W=6
-L=0.5
+W=8
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -188,9 +188,9 @@ C {devices/lab_pin.sym} 580 -180 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 720 -180 0 1 {name=p5 lab=VREF}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MTAIL
-W=12
+W=16
 L=2
-nf=6
+nf=8
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -198,8 +198,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 560 -60 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 -60 0 0 {name=l15 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -320 0 0 {name=MMIRROR
-W=6
-L=0.5
+W=8
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -208,8 +208,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l16 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l17 sig_type=std_logic lab=mirrorcas}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -220 0 0 {name=MCASMIRROR
-W=6
-L=0.5
+W=8
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -218,8 +218,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 900 -220 0 1 {name=l18 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 800 -220 0 0 {name=l19 sig_type=std_logic lab=casp}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -20 0 1 {name=MNDIODE
-W=3
-L=0.5
+W=4
+L=0.75
 nf=1
 mult=1
 model=nfet_01v8
@@ -228,9 +228,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 -20 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l21 sig_type=std_logic lab=mirror}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -320 0 0 {name=MPULLUP
-W=36
-L=0.5
-nf=6
+W=40
+L=0.75
+nf=5
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -238,9 +238,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1160 -320 0 1 {name=l22 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1060 -320 0 0 {name=l23 sig_type=std_logic lab=load1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -220 0 0 {name=MCASP
-W=36
-L=0.5
-nf=6
+W=40
+L=0.75
+nf=5
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -261,9 +261,9 @@ C {devices/lab_pin.sym} 1160 -120 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -120 0 0 {name=l28 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1160 -70 0 1 {name=l29 sig_type=std_logic lab=pulldown}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -20 0 0 {name=MPULLDOWN
-W=18
-L=0.5
-nf=6
+W=20
+L=0.75
+nf=5
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -51,14 +51,14 @@ namespace eval denimslope::layout {
 }
 
 # Snap a length in um to the grid and format it for Magic
-proc denimslope::layout::snap {value} {
+proc denimslope::layout::on_grid {value} {
     variable grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 # Set Magic's box to a rectangle in um
 proc denimslope::layout::box_at {x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
 }
 
 # Paint one layer over a rectangle in um
@@ -152,7 +152,7 @@ proc denimslope::layout::place_device {name geometry x y} {
         nf [dict get $geometry nf] m 1 guard 0 topc 1 botc 1 \
         viasrc 100 viadrn 100 viagate 100]
     box values 0 0 0 0
-    getcell $cellname child 0 0 parent [snap $x]um [snap $y]um
+    getcell $cellname child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify $name
     return $cellname
 }
@@ -177,15 +177,18 @@ proc denimslope::layout::via2 {x0 y0 x1 y1} {
 
 # Paint a vertical wire from y0 to y1 with vias at points along it
 #
-# The wire is metal3 from x0 to x1. Each point is a pair of a height and
-# the layer met there: metal2 takes a via2, metal1 takes a via1 under it.
+# The wire is metal3 from x0 to x1. Each point is a list of the centre
+# height, the layer met there and that layer's height: metal2 takes a via2,
+# metal1 takes a via1 under the via2.
 proc denimslope::layout::stub {x0 x1 y0 y1 points} {
     paint_rect metal3 $x0 $y0 $x1 $y1
     foreach point $points {
-        lassign $point y layer
-        via2 [expr {$x0 + 0.06}] [expr {$y - 0.14}] [expr {$x1 - 0.06}] [expr {$y + 0.14}]
+        lassign $point y layer height
+        set half2 [expr {max(0.14, ($height - 0.1) / 2.0)}]
+        via2 [expr {$x0 + 0.06}] [expr {$y - $half2}] [expr {$x1 - 0.06}] [expr {$y + $half2}]
         if {$layer eq "metal1"} {
-            via1 [expr {$x0 + 0.07}] [expr {$y - 0.13}] [expr {$x1 - 0.07}] [expr {$y + 0.13}]
+            set half1 [expr {max(0.13, ($height - 0.14) / 2.0)}]
+            via1 [expr {$x0 + 0.07}] [expr {$y - $half1}] [expr {$x1 - 0.07}] [expr {$y + $half1}]
         } elseif {$layer ne "metal2"} {
             error "a stub point meets $layer, not metal1 or metal2"
         }
@@ -199,7 +202,7 @@ proc denimslope::layout::stub {x0 x1 y0 y1 points} {
 # and the source strap in the lower half, both in metal2. The gate bar in
 # metal1 lies on the side of the channel (up or down), or on both sides
 # where the generator alternates the gate contacts. Each pin is a dict of
-# terminal, layer and centre height.
+# terminal, layer, centre height and height.
 proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
     set finger [dict get $geometry finger]
     set half [expr {$finger / 2.0}]
@@ -224,7 +227,7 @@ proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
             incr index
         }
         lappend pins [dict create terminal $terminal layer metal2 \
-            y [expr {($y0 + $y1) / 2.0}]]
+            y [expr {($y0 + $y1) / 2.0}] height [expr {$y1 - $y0}]]
     }
 
     # Draw the gate bars over the poly contacts
@@ -243,7 +246,7 @@ proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
         }
         paint_rect metal1 $slot_x0 $y0 $slot_x1 $y1
         lappend pins [dict create terminal g layer metal1 \
-            y [expr {($y0 + $y1) / 2.0}]]
+            y [expr {($y0 + $y1) / 2.0}] height [expr {$y1 - $y0}]]
     }
     return $pins
 }

@@ -33,6 +33,9 @@ proc denimslope::schematic::apply_sizes {schematic cell sizes} {
     }
 
     # Check every model before anything changes
+    #
+    # A kit symbol named *_nf.sym takes W per finger, so it counts as a
+    # model of its own and never matches the dict's model.
     foreach name [lsort [dict keys $devices]] {
         set device [denimslope::sizes::device $sizes $cell $name]
         set model [dict get $device model]
@@ -44,6 +47,10 @@ proc denimslope::schematic::apply_sizes {schematic cell sizes} {
         set attribute [xschem getprop instance $name model]
         if {$attribute ne {} && $attribute ne $model} {
             error "instance $name has model=$attribute, but its sizes give the model $model"
+        }
+        set mult [xschem getprop instance $name mult]
+        if {$mult ni {{} 1}} {
+            error "instance $name has mult=$mult, but its sizes set the whole width with W and nf"
         }
     }
 
@@ -95,19 +102,24 @@ proc denimslope::schematic::netlist {schematic outdir} {
     # this netlist only and then put back.
     file mkdir $outdir
     file delete -force $path
-    set saved {}
-    foreach {variable value} [list netlist_dir $outdir top_is_subckt 1 lvs_netlist 0 \
-            spiceprefix 1 split_files 0] {
+    set options [list netlist_dir $outdir local_netlist_dir 0 top_is_subckt 1 \
+            lvs_netlist 0 spiceprefix 1 split_files 0]
+    set saved [dict create]
+    foreach {variable value} $options {
         if {[info exists ::$variable]} {
-            lappend saved $variable [set ::$variable]
+            dict set saved $variable [set ::$variable]
         }
         set ::$variable $value
     }
     try {
         xschem netlist $cell.spice
     } finally {
-        foreach {variable value} $saved {
-            set ::$variable $value
+        foreach {variable value} $options {
+            if {[dict exists $saved $variable]} {
+                set ::$variable [dict get $saved $variable]
+            } else {
+                unset ::$variable
+            }
         }
     }
 
@@ -130,8 +142,9 @@ proc denimslope::schematic::check_netlist {path cell ports} {
     set expected [join [list .subckt $cell {*}$ports] " "]
     set found 0
     foreach line [split $text \n] {
-        if {[string match -nocase ".subckt *" $line]} {
-            if {[join [regexp -all -inline {\S+} $line] " "] ne $expected} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            if {[join $words " "] ne $expected} {
                 error "netlist $path has \"$line\", not \"$expected\""
             }
             set found 1

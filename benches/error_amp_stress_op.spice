@@ -1,0 +1,27 @@
+error_amp operating point at the highest input
+
+* Supply and bias
+Vvin vin 0 {vin}
+Ibias vin ibias 5u
+
+* Device under test
+xdut vin 0 vref fb pg ibias error_amp
+
+* Hold FB at the reference
+Vfb fb 0 0.9
+
+* Set PG where the pass device carries 8 mA
+* The replica is the pass device of the architecture, 7.5 mm at L = 0.5 um.
+Xreplica level level vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1 m=150
+Ireplica level 0 8m
+Eshift vref 0 vol='v(pg) - v(level) + 0.9'
+
+* Load PG with the pass device gate
+Cgate pg 0 5.3p
+
+.control
+set num_threads=1
+op
+.endc
+
+.end

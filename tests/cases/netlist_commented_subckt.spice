@@ -1,0 +1,4 @@
+* Netlist written without the top level as a subcircuit
+**.subckt error_amp VIN VSS VREF FB PG IBIAS
+XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 mult=1 m=1
+**.ends

@@ -1,0 +1,5 @@
+* Netlist that includes a model file itself
+.subckt error_amp VIN VSS VREF FB PG IBIAS
+.include nfet_01v8.spice
+XMBIAS IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 mult=1 m=1
+.ends
