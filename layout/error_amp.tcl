@@ -64,7 +64,7 @@ namespace eval error_amp {
     # A 5 V ring stands far enough from its device that their thick-oxide
     # areas do not merge, since Magic would merge them across the cell
     # hierarchy and warn that parent and child disagree.
-    variable ring_clearance {ptap 0.6 ntap 0.6 mvptap 0.9 mvntap 0.9}
+    variable ring_clearance {ptap 0.6 ntap 0.6 mvptap 1.2 mvntap 1.2}
     variable unit_space 0.4
     variable group_space {n 1.5 p 2.0}
     variable track_space 0.3
@@ -307,15 +307,20 @@ proc error_amp::place_row {row start blocked existing} {
 
         # Let one stub of the ring's net go on into the channel
         #
-        # That is the first device with a terminal on the net, or else a
-        # stub of the ring's own over the first device. In a ring that
-        # carries its net, the other stubs of the net end at the ring.
+        # That is the widest device with a terminal on the net, which
+        # carries the most current, or else a stub of the ring's own over
+        # the first device. In a ring that carries its net, the other stubs
+        # of the net end at the ring.
         set ring_net [dict get $spec net]
         set carrier {}
+        set carrier_width 0
         foreach name $names {
             dict set units $name ring_ends {}
-            if {$carrier eq {} && $ring_net in [dict values [dict get $units $name terminals]]} {
+            set geometry [dict get $units $name geometry]
+            set width [expr {[dict get $geometry finger] * [dict get $geometry nf]}]
+            if {$ring_net in [dict values [dict get $units $name terminals]] && $width > $carrier_width} {
                 set carrier $name
+                set carrier_width $width
             }
         }
         if {$carrier eq {}} {
@@ -404,7 +409,6 @@ proc error_amp::place_heights {row edge} {
     variable units
     variable rings
     variable ring_clearance
-    set side [expr {$row eq "n" ? "up" : "down"}]
     foreach {group spec} $groups {
         if {[dict get $spec row] ne $row} {
             continue
@@ -412,7 +416,8 @@ proc error_amp::place_heights {row edge} {
         set far $edge
         set clearance [dict get $ring_clearance [dict get $spec ring]]
         foreach name [group_units $group] {
-            lassign [device_extent [dict get $units $name geometry] $side] down up
+            set up [device_extent [dict get $units $name geometry]]
+            set down $up
             if {$row eq "n"} {
                 set y [expr {$edge - $clearance - $up}]
                 set far [expr {min($far, $y - $down - $clearance)}]

@@ -188,9 +188,9 @@ C {devices/lab_pin.sym} 580 -180 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 720 -180 0 1 {name=p5 lab=VREF}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MTAIL
-W=16
+W=18
 L=2
-nf=8
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -250,9 +250,9 @@ C {devices/lab_pin.sym} 1080 -270 0 0 {name=l25 sig_type=std_logic lab=pullup}
 C {devices/lab_pin.sym} 1060 -220 0 0 {name=l26 sig_type=std_logic lab=casp}
 C {devices/opin.sym} 1200 -170 0 0 {name=p6 lab=PG}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -120 0 0 {name=MCASN
-W=20
+W=40
 L=0.5
-nf=2
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X

@@ -199,10 +199,13 @@ proc denimslope::layout::stub {x0 x1 y0 y1 points} {
 #
 # The device's origin is at x y and its straps run over the slot from
 # slot_x0 to slot_x1. The drain strap lies in the upper half of the fingers
-# and the source strap in the lower half, both in metal2. The gate bar in
-# metal1 lies on the side of the channel (up or down), or on both sides
-# where the generator alternates the gate contacts. Each pin is a dict of
-# terminal, layer, centre height and height.
+# and the source strap in the lower half, both in metal2. A gate bar in
+# metal1 joins the poly contacts at each end. The bar on the side of the
+# channel (up or down) is the gate's pin, and so is the other one where the
+# generator alternates the gate contacts. The other bar is drawn anyway,
+# since a lone poly contact of a short device has too little metal1 for the
+# area rule. Each pin is a dict of terminal, layer, centre height and
+# height.
 proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
     set finger [dict get $geometry finger]
     set half [expr {$finger / 2.0}]
@@ -231,12 +234,8 @@ proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
     }
 
     # Draw the gate bars over the poly contacts
-    set bars [list $side]
-    if {[dict get $geometry alternate]} {
-        set bars {up down}
-    }
     set contact [dict get $geometry contact_y]
-    foreach bar $bars {
+    foreach bar {up down} {
         if {$bar eq "up"} {
             set y0 [expr {$y + $contact - 0.115}]
             set y1 [expr {$y0 + 0.4}]
@@ -245,25 +244,19 @@ proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
             set y0 [expr {$y1 - 0.4}]
         }
         paint_rect metal1 $slot_x0 $y0 $slot_x1 $y1
-        lappend pins [dict create terminal g layer metal1 \
-            y [expr {($y0 + $y1) / 2.0}] height [expr {$y1 - $y0}]]
+        if {$bar eq $side || [dict get $geometry alternate]} {
+            lappend pins [dict create terminal g layer metal1 \
+                y [expr {($y0 + $y1) / 2.0}] height [expr {$y1 - $y0}]]
+        }
     }
     return $pins
 }
 
 # Return the height that a device and its bars take above and below its origin
-proc denimslope::layout::device_extent {geometry side} {
+proc denimslope::layout::device_extent {geometry} {
     set core [dict get $geometry core_top]
     set bar [expr {[dict get $geometry contact_y] + 0.285}]
-    set up $core
-    set down $core
-    if {$side eq "up" || [dict get $geometry alternate]} {
-        set up [expr {max($core, $bar)}]
-    }
-    if {$side eq "down" || [dict get $geometry alternate]} {
-        set down [expr {max($core, $bar)}]
-    }
-    return [list $down $up]
+    return [expr {max($core, $bar)}]
 }
 
 # Draw a tap ring around an inner rectangle and return its outer rectangle
