@@ -24,7 +24,7 @@ signoff: schematic layout
 	signoff run signoff/shuntldo.toml
 
 # Run the tests
-test:
+test: schematic
 	$(PYTHON) -m pytest -q tests
 
 # Remove built files

@@ -11,7 +11,8 @@
 # n-well at the right. Between the rows runs a channel of metal2 tracks, one
 # row of tracks for each group of nets that do not overlap. Every terminal
 # reaches its track through a vertical metal3 stub in a column of its own,
-# so no two nets ever cross on one layer.
+# so no two nets ever cross on one layer. The VSS and VIN rings carry their
+# nets, so most source stubs end at the ring and leave the channel free.
 
 package require denimslope
 
@@ -46,11 +47,15 @@ namespace eval error_amp {
     # A ring that carries its net takes the stubs of that net from its
     # devices, and only one stub of the net goes on into the channel. MCASP
     # sits over the drain of MCASN, so that PG runs straight between them.
+    #
+    # The row is n for NMOS devices and p for PMOS devices. A ring around
+    # 5 V devices is a 5 V tap, and one group holds only one kind.
     variable groups {
-        nmos      {row n ring ptap   net VSS    carries 1 devices {MBIAS MSINK MTAIL pair MNDIODE MPULLDOWN}}
-        cascode_n {row n ring mvptap net VSS    carries 1 devices {MCASN}}
-        pmos      {row p ring ntap   net VIN    carries 1 devices {MSTACK1 MSTACK2 MLOAD1 MLOAD2 MMIRROR MCASMIRROR MPULLUP}}
-        cascode_p {row p ring ntap   net pullup carries 0 devices {MCASP} align PG}
+        nmos      {row n net VSS    carries 1 devices {MBIAS MSINK MTAIL pair MNDIODE MPULLDOWN}}
+        cascode_n {row n net VSS    carries 1 devices {MCASN}}
+        pmos      {row p net VIN    carries 1 devices {
+            MSTACK1 MSTACK2 MLOAD1 MLOAD2 MMIRROR MCASMIRROR MPULLUP}}
+        cascode_p {row p net pullup carries 0 devices {MCASP} align PG}
     }
 
     # Give the supply and output nets two columns and wide tracks
@@ -70,10 +75,11 @@ namespace eval error_amp {
     variable track_space 0.3
     variable track_height {narrow 0.4 wide 1.0}
 
-    # Hold the units, stubs and tracks as they are planned
+    # Hold the units, rings, stubs and tracks as they are planned
     variable units {}
-    variable stubs {}
     variable rings {}
+    variable stubs {}
+    variable tracks {}
 }
 
 # Return how many columns a net's stub takes
@@ -99,20 +105,39 @@ proc error_amp::read_sizes {} {
     return $devices
 }
 
-# Return the finger width of a device, rounded to 10 nm
+# Return the ring kind of a group, from its row and its devices
 #
-# Half a finger must fall on Magic's 5 nm grid, since the generator centres
-# the fingers on the device's origin.
-proc error_amp::finger_width {device} {
-    set finger [expr {[dict get $device W] / double([dict get $device nf])}]
-    return [expr {round($finger * 100.0) / 100.0}]
+# NMOS devices take a p+ tap in the substrate, PMOS devices an n+ tap in
+# their n-well, each a 5 V tap around 5 V devices.
+proc error_amp::ring_kind {group} {
+    variable groups
+    variable units
+    set row [dict get $groups $group row]
+    set first {}
+    foreach name [group_units $group] {
+        set rules [dict get $units $name geometry rules]
+        if {[dict get $rules polarity] ne $row} {
+            error "$name is a [dict get $rules polarity]-channel device in the\
+                $row-channel group $group"
+        }
+        if {$first eq {}} {
+            set first $name
+            set thick [dict get $rules thick]
+        } elseif {[dict get $rules thick] != $thick} {
+            set voltage {"1.8 V" "5 V"}
+            error "$first is a [lindex $voltage $thick] device and $name a\
+                [lindex $voltage [dict get $rules thick]] device, in the one\
+                ring of group $group"
+        }
+    }
+    set tap [expr {$row eq "n" ? "p" : "n"}]
+    return [expr {$thick ? "mv" : ""}]${tap}tap
 }
 
-# Add one unit to the plan
-proc error_amp::add_unit {name device_name model finger l nf unit_terminals group} {
+# Add one unit of a device to the plan
+proc error_amp::add_unit {name device_name entry unit_nf unit_terminals group} {
     variable units
-    check_device $device_name $model $finger $l $nf
-    set geometry [device_geometry $model $finger $l $nf]
+    set geometry [entry_geometry $device_name $entry $unit_nf]
     dict set units $name [dict create name $name device $device_name \
         geometry $geometry terminals $unit_terminals group $group]
 }
@@ -129,9 +154,8 @@ proc error_amp::plan_units {devices} {
     foreach {group spec} $groups {
         foreach name [dict get $spec devices] {
             if {$name ne "pair"} {
-                set device [dict get $devices $name]
-                add_unit $name $name [dict get $device model] [finger_width $device] \
-                    [dict get $device L] [dict get $device nf] \
+                set entry [dict get $devices $name]
+                add_unit $name $name $entry [dict get $entry nf] \
                     [dict get $terminals $name] $group
                 continue
             }
@@ -146,9 +170,6 @@ proc error_amp::plan_units {devices} {
                         so they cannot share a centroid"
                 }
             }
-            set model [dict get $first model]
-            set finger [finger_width $first]
-            set l [dict get $first L]
             set nf [dict get $first nf]
 
             # Build the pattern
@@ -164,14 +185,14 @@ proc error_amp::plan_units {devices} {
             }
 
             # Add the units between two dummies
-            add_unit DUMMY_1 MFB $model $finger $l 1 {d VSS g VSS s VSS} $group
+            add_unit DUMMY_1 MFB $first 1 {d VSS g VSS s VSS} $group
             set count [dict create MFB 0 MREF 0]
             foreach name $pattern {
                 dict incr count $name
-                add_unit ${name}_[dict get $count $name] $name $model $finger $l \
+                add_unit ${name}_[dict get $count $name] $name [dict get $devices $name] \
                     $unit_nf [dict get $terminals $name] $group
             }
-            add_unit DUMMY_2 MFB $model $finger $l 1 {d VSS g VSS s VSS} $group
+            add_unit DUMMY_2 MFB $first 1 {d VSS g VSS s VSS} $group
         }
     }
 }
@@ -268,8 +289,13 @@ proc error_amp::assign_columns {nets ring_ends x0 x1 blocked existing} {
                     break
                 }
             }
-            if {$fits && ($best eq {} || abs($first + $width / 2.0 - $target) < abs($best + $width / 2.0 - $target))} {
+            if {!$fits} {
+                continue
+            }
+            set distance [expr {abs($first + $width / 2.0 - $target)}]
+            if {$best eq {} || $distance < $best_distance} {
                 set best $first
+                set best_distance $distance
             }
         }
         if {$best eq {}} {
@@ -297,6 +323,7 @@ proc error_amp::place_row {row start blocked existing} {
     variable unit_space
     variable group_space
     set pitch $denimslope::layout::pitch
+    set ring_width $denimslope::layout::ring_width
     set cursor $start
 
     foreach {group spec} $groups {
@@ -304,6 +331,7 @@ proc error_amp::place_row {row start blocked existing} {
             continue
         }
         set names [group_units $group]
+        set kind [ring_kind $group]
 
         # Let one stub of the ring's net go on into the channel
         #
@@ -318,7 +346,8 @@ proc error_amp::place_row {row start blocked existing} {
             dict set units $name ring_ends {}
             set geometry [dict get $units $name geometry]
             set width [expr {[dict get $geometry finger] * [dict get $geometry nf]}]
-            if {$ring_net in [dict values [dict get $units $name terminals]] && $width > $carrier_width} {
+            set on_net [expr {$ring_net in [dict values [dict get $units $name terminals]]}]
+            if {$on_net && $width > $carrier_width} {
                 set carrier $name
                 set carrier_width $width
             }
@@ -336,8 +365,8 @@ proc error_amp::place_row {row start blocked existing} {
         }
 
         # Start inside the ring, or over the stub of the net to align with
-        set clearance [dict get $ring_clearance [dict get $spec ring]]
-        set cursor [expr {$cursor + 0.41 + $clearance}]
+        set clearance [dict get $ring_clearance $kind]
+        set cursor [expr {$cursor + $ring_width + $clearance}]
         if {[dict exists $spec align]} {
             foreach {net first} $existing {
                 if {$net eq [dict get $spec align]} {
@@ -358,8 +387,13 @@ proc error_amp::place_row {row start blocked existing} {
             set base [expr {max($core, ($needed - 1) * $pitch + $denimslope::layout::stub_width)}]
 
             # Search for the nearest slot, widening it before moving on
+            #
+            # Past the last blocked column every slot fits, which bounds the
+            # search.
+            set last [tcl::mathfunc::max 0 {*}[dict keys $blocked]]
+            set shifts [expr {int(ceil((($last + 1) * $pitch - $cursor) / ($pitch / 2.0))) + 2}]
             set columns {}
-            for {set shift 0} {$shift < 80 && $columns eq {}} {incr shift} {
+            for {set shift 0} {$shift <= max($shifts, 0) && $columns eq {}} {incr shift} {
                 set x0 [expr {$cursor + $shift * $pitch / 2.0}]
                 for {set extra 0} {$extra <= $needed && $columns eq {}} {incr extra} {
                     set width [expr {$base + $extra * $pitch}]
@@ -372,7 +406,7 @@ proc error_amp::place_row {row start blocked existing} {
             }
             set x1 [expr {$x0 + $width}]
             if {$name eq [lindex $names 0]} {
-                set ring_x0 [expr {$x0 - $clearance - 0.41}]
+                set ring_x0 [expr {$x0 - $clearance - $ring_width}]
             }
             dict set units $name slot [list $x0 $x1]
             dict set units $name columns $columns
@@ -392,8 +426,8 @@ proc error_amp::place_row {row start blocked existing} {
         }
 
         # Close the ring
-        set cursor [expr {$cursor - $unit_space + $clearance + 0.41}]
-        dict set rings $group [dict create kind [dict get $spec ring] \
+        set cursor [expr {$cursor - $unit_space + $clearance + $ring_width}]
+        dict set rings $group [dict create kind $kind \
             net $ring_net row $row x0 $ring_x0 x1 $cursor]
         set cursor [expr {$cursor + [dict get $group_space $row]}]
     }
@@ -414,7 +448,7 @@ proc error_amp::place_heights {row edge} {
             continue
         }
         set far $edge
-        set clearance [dict get $ring_clearance [dict get $spec ring]]
+        set clearance [dict get $ring_clearance [dict get $rings $group kind]]
         foreach name [group_units $group] {
             set up [device_extent [dict get $units $name geometry]]
             set down $up
@@ -498,21 +532,24 @@ proc error_amp::add_point {key point} {
 proc error_amp::draw_rings {} {
     variable rings
     variable stubs
+    set ring_width $denimslope::layout::ring_width
     dict for {group ring} $rings {
-        set inner [list [expr {[dict get $ring x0] + 0.41}] [expr {[dict get $ring y0] + 0.41}] \
-            [expr {[dict get $ring x1] - 0.41}] [expr {[dict get $ring y1] - 0.41}]]
+        set inner {}
+        foreach {edge sign} {x0 1 y0 1 x1 -1 y1 -1} {
+            lappend inner [expr {[dict get $ring $edge] + $sign * $ring_width}]
+        }
         puts "error_amp: drawing the [dict get $ring kind] ring of $group on [dict get $ring net]"
         tap_ring {*}$inner [dict get $ring kind]
 
         # Find the side that faces the channel
         if {[dict get $ring row] eq "n"} {
-            set side_y [expr {[dict get $ring y1] - 0.205}]
+            set side_y [expr {[dict get $ring y1] - $ring_width / 2.0}]
         } else {
-            set side_y [expr {[dict get $ring y0] + 0.205}]
+            set side_y [expr {[dict get $ring y0] + $ring_width / 2.0}]
         }
         dict for {key stub} $stubs {
             if {[dict get $stub net] eq [dict get $ring net] && $group in [dict get $stub groups]} {
-                add_point $key [list $side_y metal1 0.41]
+                add_point $key [list $side_y metal1 $ring_width]
             }
         }
     }
@@ -621,6 +658,8 @@ proc error_amp::draw_routes {} {
 proc error_amp::build {} {
     variable units
     variable rings
+    variable track_space
+    set ring_width $denimslope::layout::ring_width
     set root [denimslope::root]
     file mkdir [file join $root build mag] [file join $root build gds]
 
@@ -642,14 +681,14 @@ proc error_amp::build {} {
         }
     }
     collect_stubs
-    set channel_bottom [expr {$ring_top + 0.41 + $error_amp::track_space}]
+    set channel_bottom [expr {$ring_top + $ring_width + $track_space}]
     set channel_top [plan_tracks $channel_bottom]
-    place_heights p [expr {$channel_top + 0.41}]
+    place_heights p [expr {$channel_top + $ring_width}]
 
     # Move the ring edges out by the ring's own width
     dict for {group ring} $rings {
-        dict set rings $group y0 [expr {[dict get $ring y0] - 0.41}]
-        dict set rings $group y1 [expr {[dict get $ring y1] + 0.41}]
+        dict set rings $group y0 [expr {[dict get $ring y0] - $ring_width}]
+        dict set rings $group y1 [expr {[dict get $ring y1] + $ring_width}]
     }
 
     # Draw the cell
@@ -677,7 +716,7 @@ proc error_amp::build {} {
     gds write [file join $root build gds error_amp.gds]
     set scale [cif scale out]
     lassign $bbox x0 y0 x1 y1
-    puts [format "error_amp: cell is %.2f um x %.2f um" \
+    puts [format "error_amp: drawn layers span %.2f um x %.2f um" \
         [expr {($x1 - $x0) * $scale}] [expr {($y1 - $y0) * $scale}]]
 }
 

@@ -17,6 +17,13 @@ namespace eval denimslope::layout {
     # Set the least finger width that holds two straps of metal2
     variable finger_min 0.90
 
+    # Set the width of a tap ring
+    variable ring_width 0.41
+
+    # Set the greatest finger width whose middle stays within 15 um of the
+    # ring's taps, as the latch-up rules ask
+    variable finger_max 25.0
+
     # Set the rules of each model that the generator draws
     #
     # gate_contact is the distance from the diffusion edge to the centre of
@@ -83,11 +90,22 @@ proc denimslope::layout::model_rules {model} {
 }
 
 # Stop unless a device of this finger width, length and count can be drawn
+#
+# Half of L and of the finger width must fall on the 5 nm grid, since the
+# generator centres the device on its origin.
 proc denimslope::layout::check_device {name model finger l nf} {
     variable finger_min
-    set rules [model_rules $model]
+    variable finger_max
+    if {[catch {model_rules $model} rules]} {
+        error "$name: $rules"
+    }
     if {![string is entier -strict $nf] || $nf < 1} {
         error "$name: nf = $nf is not a positive whole number"
+    }
+    foreach {what value} [list L $l "finger width" $finger] {
+        if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+            error "$name: $what $value um is not a multiple of 10 nm"
+        }
     }
     if {$l < [dict get $rules lmin] - 1e-9} {
         error "$name: L = $l um is below [dict get $rules lmin] um, the least\
@@ -101,15 +119,19 @@ proc denimslope::layout::check_device {name model finger l nf} {
         error "$name: finger width $finger um is below $finger_min um, the\
             least that holds a source strap and a drain strap"
     }
+    if {$finger > $finger_max + 1e-9} {
+        error "$name: finger width $finger um is above $finger_max um, too far\
+            from the taps of its ring (give it more fingers)"
+    }
 }
 
 # Return the drawn geometry of a device about its own origin
 #
 # The formulas follow the kit's mos_draw for a device with poly contacts at
 # both ends and no guard ring, which the generator centres on its origin.
-# Stripes are the source and drain contacts, even ones being drains. Gates
-# are the finger centres. Below min_allc the generator alternates the gate
-# contacts between the two ends, so both bars are needed.
+# Stripes are the centres of the source and drain contacts, even ones being
+# drains. Below min_allc the generator alternates the gate contacts between
+# the two ends, so both bars are needed.
 proc denimslope::layout::device_geometry {model finger l nf} {
     set rules [model_rules $model]
     set half_length [expr {$l / 2.0}]
@@ -129,19 +151,36 @@ proc denimslope::layout::device_geometry {model finger l nf} {
     for {set i 0} {$i <= $nf} {incr i} {
         lappend stripes [expr {$first + $i * $finger_pitch}]
     }
-    set gates {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend gates [expr {$first + $half_effective + 0.145 + $i * $finger_pitch}]
-    }
 
     # Place the poly contacts
     set contact_y [expr {$finger / 2.0 + [dict get $rules gate_contact]}]
     set alternate [expr {$nf > 1 && $l < [dict get $rules min_allc]}]
 
     return [dict create model $model finger $finger l $l nf $nf \
-        rules $rules stripes $stripes gates $gates \
+        rules $rules stripes $stripes \
         core_width $core_width contact_y $contact_y \
         core_top [expr {$contact_y + 0.165}] alternate $alternate]
+}
+
+# Return the geometry of a device from its entry in a sizes dict
+#
+# The entry holds model, W (total width), L and nf. The finger width W/nf
+# is rounded to 10 nm, which may move the total by no more than 0.5%, half
+# of what lvs allows. A unit of the device with fewer fingers of the same
+# width is drawn with unit_nf.
+proc denimslope::layout::entry_geometry {name entry {unit_nf {}}} {
+    set width [dict get $entry W]
+    set nf [dict get $entry nf]
+    set finger [expr {round($width / double($nf) * 100.0) / 100.0}]
+    if {abs($finger * $nf - $width) > 0.005 * $width} {
+        error "$name: W $width um in $nf fingers of $finger um is more than\
+            0.5% off on the 10 nm grid"
+    }
+    if {$unit_nf eq {}} {
+        set unit_nf $nf
+    }
+    check_device $name [dict get $entry model] $finger [dict get $entry L] $unit_nf
+    return [device_geometry [dict get $entry model] $finger [dict get $entry L] $unit_nf]
 }
 
 # Place a device cell from the kit's generator with its origin at x y
@@ -252,7 +291,7 @@ proc denimslope::layout::device_pins {geometry x y slot_x0 slot_x1 side} {
     return $pins
 }
 
-# Return the height that a device and its bars take above and below its origin
+# Return how far a device and its bars reach above or below its origin
 proc denimslope::layout::device_extent {geometry} {
     set core [dict get $geometry core_top]
     set bar [expr {[dict get $geometry contact_y] + 0.285}]
@@ -263,9 +302,10 @@ proc denimslope::layout::device_extent {geometry} {
 #
 # The kind is ptap (p+ in the substrate), ntap (n+ in an n-well, which is
 # drawn over the whole ring), mvptap or mvntap for 5 V devices. The ring is
-# 0.41 um of tap under local interconnect and metal1, with contacts and mcon
-# along each side.
+# ring_width of tap under local interconnect and metal1, with contacts and
+# mcon along each side.
 proc denimslope::layout::tap_ring {x0 y0 x1 y1 kind} {
+    variable ring_width
     set types {
         ptap   {psd psc 0}
         ntap   {nsd nsc 0.18}
@@ -276,7 +316,7 @@ proc denimslope::layout::tap_ring {x0 y0 x1 y1 kind} {
         error "no tap ring of kind $kind (known: [dict keys $types])"
     }
     lassign [dict get $types $kind] diffusion contact well
-    set width 0.41
+    set width $ring_width
     set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] \
         [expr {$x1 + $width}] [expr {$y1 + $width}]]
     lassign $outer ox0 oy0 ox1 oy1
