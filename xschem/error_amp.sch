@@ -188,9 +188,9 @@ C {devices/lab_pin.sym} 580 -180 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 720 -180 0 1 {name=p5 lab=VREF}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MTAIL
-W=18
+W=26
 L=2
-nf=9
+nf=13
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -228,9 +228,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 -20 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l21 sig_type=std_logic lab=mirror}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -320 0 0 {name=MPULLUP
-W=40
+W=32
 L=0.75
-nf=5
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -238,9 +238,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1160 -320 0 1 {name=l22 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1060 -320 0 0 {name=l23 sig_type=std_logic lab=load1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -220 0 0 {name=MCASP
-W=40
+W=32
 L=0.75
-nf=5
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -261,9 +261,9 @@ C {devices/lab_pin.sym} 1160 -120 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -120 0 0 {name=l28 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1160 -70 0 1 {name=l29 sig_type=std_logic lab=pulldown}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -20 0 0 {name=MPULLDOWN
-W=20
+W=16
 L=0.75
-nf=5
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
