@@ -4,7 +4,7 @@ XSCHEM ?= xschem
 MAGIC ?= magic
 PYTHON ?= python3
 
-.PHONY: all schematic layout signoff test clean
+.PHONY: all schematic layout signoff characterise test clean
 
 # Build every view
 all: schematic layout
@@ -22,6 +22,10 @@ layout:
 # Sign off what exists
 signoff: schematic layout
 	signoff run signoff/shuntldo.toml
+
+# Sign off at every corner, outside CI
+characterise: schematic layout
+	signoff run signoff/shuntldo_full.toml
 
 # Run the tests
 test: schematic

@@ -1,0 +1,49 @@
+error_amp loop gain with PG where the pass device carries 8 mA
+
+* The bench error_amp_loop holds PG at vin - 1.0 V instead.
+* Here a replica of the pass device, 7.5 mm at L = 0.5 um carrying 8 mA,
+* sets PG's level at each corner, which puts PG lower at ss and higher at ff.
+* signoff runs it for the stretch row ea_gain_at_pass_level.
+
+* Supply and bias
+Vvin vin 0 {vin}
+Ibias vin ibias 5u
+
+* Device under test
+xdut vin 0 vref fb pg ibias error_amp
+
+* Hold FB at the reference
+Vfb fb 0 0.9
+
+* Set PG's level from the replica
+Xreplica level level vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1 m=150
+Ireplica level 0 8m
+Eshift shifted 0 vol='v(pg) - v(level) + 0.9'
+
+* Close the loop at DC and open it for the AC sweep
+Lloop shifted vref 1G
+Cinject drive vref 1
+Vdrive drive 0 dc 0 ac 1
+
+* Load PG with the pass device gate
+Cgate pg 0 5.3p
+
+.control
+set num_threads=1
+op
+let pg_v = v(pg)
+echo "pg_v = $&pg_v"
+ac dec 50 1 1G
+
+* Measure gain, crossover and margin
+let loop = -v(pg)/v(vref)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac gain_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_phase find loop_phase when loop_db=0
+let pm_deg = 180 + crossover_phase
+echo "pm_deg = $&pm_deg"
+.endc
+
+.end

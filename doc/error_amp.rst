@@ -1,0 +1,388 @@
+Error amplifier A1
+==================
+
+The cell ``error_amp`` is the error amplifier A1 of the Shunt-LDO. It compares
+FB with VREF and drives PG, the gate of the pass device MP, a 5.3 pF load.
+It is a single-stage current-mirror amplifier whose output stage is the PG
+driver, with 1.8 V devices in the input pair and mirrors and a 5 V cascode
+where PG can reach VIN.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VIN
+     - supply
+     - 1.36 V to 2.1 V
+     - the regulator's input node
+   * - VSS
+     - ground
+     - 0 V
+     - common ground, the only substrate tie
+   * - VREF
+     - input
+     - 0.9 V
+     - inverting input with respect to PG
+   * - FB
+     - input
+     - 0.9 V in regulation
+     - non-inverting input with respect to PG
+   * - PG
+     - output
+     - about 0.05 V to VIN
+     - gate of the pass device
+   * - IBIAS
+     - bias input
+     - 5 uA into the pin
+     - sunk by the diode MBIAS
+
+FB sits on the non-inverting side because MP inverts: a rise of VOUT raises
+FB, which raises PG and turns MP down.
+
+Bias
+----
+
+A1 takes its bias as a 5 uA current into IBIAS. The regulator biases itself
+from one constant-gm reference with its own start-up (the architecture,
+section The regulator), which feeds A1 and A2 alike, so the cell has a bias
+port and no reference of its own. Every bench feeds IBIAS from an ideal 5 uA
+source from VIN. With that fixed current, gm of the weak-inversion input pair
+falls by about a third from ss_cold to ff_hot, which is what sets the
+crossover's spread below. A constant-gm reference holds gm instead.
+
+How it works
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Role
+   * - MBIAS, MTAIL, MSINK
+     - bias mirror: the tail takes 13 times the 5 uA, MSINK 5 uA for the cascode bias
+   * - MFB, MREF
+     - input pair, nfet_01v8, interdigitated A B B A with a dummy at each end
+   * - MLOAD1, MLOAD2
+     - diode loads, pfet_01v8_lvt, so that the loads fit at VIN = 1.36 V and ss, -40 C
+   * - MPULLUP, MCASP
+     - pull-up: MLOAD1's current times 4, with the lvt cascode MCASP in its own n-well tied to its source
+   * - MMIRROR, MCASMIRROR, MNDIODE, MPULLDOWN
+     - pull-down: MLOAD2's current mirrored twice, times 4 at PG
+   * - MCASN
+     - 5 V cascode of the pull-down, gate at VIN, which keeps PG's high level off the thin MPULLDOWN
+   * - MSTACK1, MSTACK2
+     - two lvt diodes from VIN that set the gate line casp of both PMOS cascodes
+
+PG swings to either rail because the pass device's gate draws no DC current.
+When FB is above VREF the pull-down turns off and PG rises to VIN less the
+drop of an idle PMOS pair. When FB is below VREF the pull-up turns off and PG
+falls to a few tens of mV.
+
+A1's transconductance into PG is four times gm of the pair, 1.3 to 2.2 mS over
+the corners, which puts the unity-gain frequency into 5.3 pF at 39 to 64 MHz.
+This is the PG drive of DR7 (1.3 to 3.8 mS into 5.3 pF) in a form that
+reaches both rails. PG is A1's dominant pole and its only high-impedance
+node, and the mirrors are A1's higher poles. There is no separate
+low-impedance buffer. A follower cannot take PG both to 0.1 V at ss, -40 C
+(DR8) and to within 0.4 V of VIN at ff, 125 C, where the pass device still
+conducts 60 uA with its gate 0.5 V below VIN (probe below). Whether the LDO
+loop needs a low-impedance PG is for the regulator's loopgain bench.
+
+Building it
+-----------
+
+You build the schematic's netlist and the layout from the sizes with
+
+.. code-block:: sh
+
+   make schematic
+   make layout
+
+``make schematic`` writes W, L and nf from ``sizes/shuntldo.tcl`` into
+``xschem/error_amp.sch`` through xschem's own commands and netlists it into
+``build/netlist/error_amp.spice``. A test fails when the committed schematic
+differs from what the writer writes, so you change a size in the sizes file
+and never in the schematic. ``make layout`` runs ``layout/error_amp.tcl`` in
+Magic, which draws every device with the kit's generators from the same
+sizes, with the NMOS devices in a VSS ring, MCASN in its own 5 V ring, the
+PMOS devices in a VIN n-well and MCASP in its own n-well, and writes
+``build/gds/error_amp.gds``.
+
+You run one bench while you work with
+
+.. code-block:: sh
+
+   signoff sim signoff/shuntldo.toml error_amp_loop --corner ss_cold --schematic
+
+and the whole judgement with ``make signoff``.
+
+Benches and rows
+----------------
+
+Each bench feeds IBIAS with 5 uA and loads PG with 5.3 pF. In the loop
+benches FB is held at 0.9 V and PG is fed back to VREF through a DC level
+shift and a 1 GH inductor, with the AC drive at VREF through 1 F.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason
+   * - ea_gain
+     - at least 41 dB
+     - PG moves about 0.6 V over the load range, and load regulation allows 10 mV: 0.6 V / (A x 3/4) within 7.5 mV, 75% of the limit
+   * - ea_crossover
+     - 39 to 114 MHz
+     - 1.3 to 3.8 mS into 5.3 pF (DR7)
+   * - ea_pm
+     - at least 60 deg
+     - keeps A1's own poles above the LDO crossover of 30 MHz
+   * - ea_noise
+     - at most 112 uVrms
+     - 150 uVrms at the output divided by the noise gain of 4/3; the sizing target is 84 uVrms
+   * - ea_offset_sigma
+     - at most 3.75 mV
+     - 5 mV of Vout spread (vout_offset_mc) divided by 4/3
+   * - ea_offset_max
+     - at most 11.25 mV
+     - every sample within three times the sigma budget
+   * - ea_pg_low
+     - at most 100 mV
+     - MP is sized for PG at 100 mV at ss, -40 C and VIN = 1.36 V (DR8), so the row holds at ss_cold
+   * - ea_current
+     - at most 250 uA
+     - A1's share of the 0.8 mA quiescent budget
+   * - ea_gain_at_pass_level (stretch)
+     - at least 41 dB
+     - ea_gain with PG where a replica of MP carries 8 mA
+
+Results
+-------
+
+These figures come from ``make signoff`` on the extracted netlist (Magic's
+extraction with wiring capacitance), the run of 2026-12-21 for the commit that
+brought this guide, on this machine with 8 cores. The offset rows ran 40
+fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, VIN 1.4 / 1.8
+     - ss_cold, VIN 1.4 / 1.8
+     - ff_hot, VIN 1.4 / 1.8
+     - State
+   * - ea_gain (dB)
+     - 42.0 / 51.1
+     - 51.8 / 51.9
+     - 34.9 / 45.2
+     - missed at ff_hot, VIN 1.4
+   * - ea_crossover (MHz)
+     - 52.4 / 56.9
+     - 57.9 / 64.3
+     - 39.1 / 42.6
+     - met
+   * - ea_pm (deg)
+     - 61.6 / 60.9
+     - 63.1 / 62.0
+     - 65.7 / 63.9
+     - met
+   * - ea_noise (uVrms)
+     - 36.0 / 36.2
+     - 34.8 / 34.9
+     - 41.7 / 41.8
+     - met
+   * - ea_current (uA)
+     - 209 / 219
+     - 195 / 209
+     - 213 / 218
+     - met
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - State
+   * - ea_offset_sigma
+     - 3.19 mV at tt, VIN 1.8
+     - met
+   * - ea_offset_max
+     - 9.05 mV, worst of 40 samples
+     - met
+   * - ea_pg_low
+     - 53.5 mV at ss_cold, VIN 1.36
+     - met
+
+The layout is 68.96 um by 33.77 um. drc (KLayout's deck and Magic's full
+rules), lvs (16 devices and 6 ports) and pex pass. The wiring capacitance
+took about 5 degrees of phase margin from the schematic's figures, mostly on
+the mirror nodes load1 and load2.
+
+Noise is well under its target of 84 uVrms because the offset rows set the
+pair's area (DR11): a pair small enough to reach 84 uVrms would miss
+ea_offset_sigma.
+
+Known limits
+------------
+
+Gain at low VIN and hot corners
+   At ff_hot with VIN = 1.4 V and PG at 0.4 V, MCASN's gate at VIN leaves
+   its source above PG, so MCASN leaves saturation and the gain falls to
+   34.9 dB. Three changes were simulated on the schematic, with the earlier
+   mirror ratio of 5, and none met the row at every corner. MCASN at 5, 8
+   and 40 um gave 22.1, 28.5 and 37.1 dB at ff_hot. A gate bias for MCASN
+   from a 5 V diode fed from the stack line gave 41.0 dB at ff_hot but
+   31.3 dB at ss_cold, where the feed starves. A 5 V pull-down without
+   cascode, in an early probe run without the hsa setting and with PG set by
+   the replica of MP, gave 24.8 to 28.5 dB at ss, -40 C. The row stays in
+   signoff/pending with its best figure.
+
+Gain where the pass device sets PG
+   With PG where a replica of MP carries 8 mA (benches/error_amp_loop_pass.spice),
+   PG sits at 0.19 V at ss, -40 C and VIN = 1.4 V, and the pull-down stack
+   leaves saturation. ``benches/run_deck.py`` on the schematic gave these
+   figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - PG at VIN 1.4 / 1.8
+        - gain (dB)
+        - phase margin (deg)
+      * - tt
+        - 0.34 / 0.74 V
+        - 37.1 / 49.4
+        - 67.4 / 66.4
+      * - ss, -40 C
+        - 0.19 / 0.58 V
+        - 23.7 / 47.4
+        - 73.4 / 67.1
+      * - ff, 125 C
+        - 0.55 / 0.95 V
+        - 40.9 / 46.2
+        - 70.0 / 69.1
+
+   The stretch row ea_gain_at_pass_level prints these in every run. The
+   regulator's loadreg bench judges what they cost.
+
+Thin-oxide stress
+   The gate on thin-oxide stress comes with the regulator's benches. The
+   table gives the largest voltage between any two terminals of each 1.8 V
+   device at VIN = 2.1 V, from an operating point of the schematic with PG
+   where the replica of MP carries 8 mA (``python3 benches/thin_oxide_op.py
+   --corner C --temp T``). Only this regulating point was run. The rails of
+   PG and transients come with the regulator's stress bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - tt, 27 C
+        - ss, -40 C
+        - ff, 125 C
+      * - MBIAS
+        - 0.764
+        - 0.810
+        - 0.711
+      * - MTAIL, MSINK
+        - 0.764
+        - 0.810
+        - 1.070
+      * - MFB, MREF
+        - 1.333
+        - 1.176
+        - 1.527
+      * - MLOAD1, MLOAD2, MMIRROR, MPULLUP
+        - 0.768
+        - 0.926
+        - 0.575
+      * - MCASP
+        - 0.782
+        - 0.945
+        - 0.578
+      * - MCASMIRROR, MSTACK2
+        - 1.485
+        - 1.860
+        - 1.341
+      * - MSTACK1
+        - 0.682
+        - 0.855
+        - 0.473
+      * - MNDIODE
+        - 0.806
+        - 0.844
+        - 0.759
+      * - MPULLDOWN
+        - 0.937
+        - 0.844
+        - 1.075
+
+   The largest is 1.860 V, between the VIN bulk and the casp gate line of
+   MCASMIRROR and MSTACK2 at ss, -40 C, 0.09 V inside the limit of 1.95 V.
+   Their bulks can move to their sources in wells of their own if the
+   regulator's stress bench needs the margin.
+
+Probes behind the starting sizes
+--------------------------------
+
+These ngspice runs, with ``set ngbehavior=hsa`` as signoff runs, chose the
+topology and the first sizes. The decks are in ``benches/probes``.
+
+Gate-source voltage of diode-connected devices at 10 uA, W = 10 um,
+L = 1 um (``diode_vgs.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nfet_01v8
+     - nfet_01v8_lvt
+     - nfet_g5v0d10v5
+     - pfet_01v8
+     - pfet_01v8_lvt
+     - pfet_g5v0d10v5
+   * - tt, 27 C
+     - 0.653
+     - 0.542
+     - 0.910
+     - 1.168
+     - 0.648
+     - 1.201
+   * - ss, -40 C
+     - 0.706
+     - 0.600
+     - 1.009
+     - 1.273
+     - 0.827
+     - 1.346
+   * - ff, 125 C
+     - 0.588
+     - 0.474
+     - 0.778
+     - 1.017
+     - 0.428
+     - 1.012
+
+A 5 V or a standard thin PMOS diode takes 1.27 to 1.35 V at ss, -40 C, which
+leaves nothing of VIN = 1.36 V for the pair below it, so the loads and
+mirrors are lvt PMOS devices.
+
+Current of the pass device, 7.5 mm at L = 0.5 um with its drain at 1.2 V and
+VIN = 2.1 V, against its gate (``pass_device_off.spice``): at ff, 125 C it
+carries 12.6 mA with PG at 1.2 V, 61 uA at 1.6 V and 12.6 uA at 1.7 V. PG must
+therefore reach within about 0.4 V of VIN, which rules out a source follower
+at PG.
+
+The sizes then came from runs of the loop and offset benches on the
+schematic. A mirror ratio of 5 with a 45 uA tail left 56 to 58 degrees of
+phase margin after extraction. A ratio of 4 with a 65 uA tail gave the
+figures above.
