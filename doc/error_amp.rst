@@ -274,6 +274,53 @@ Gain where the pass device sets PG
    The stretch row ea_gain_at_pass_level prints these in every run. The
    regulator's loadreg bench judges what they cost.
 
+   The gain at VIN = 1.4 V against PG's level shows the window where A1
+   keeps its gain. These come from the loop bench on the schematic, run by
+   ``benches/run_deck.py`` with the level shift set for each PG:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - PG (V)
+        - 0.1
+        - 0.2
+        - 0.3
+        - 0.4
+        - 0.5
+        - 0.6
+        - 0.7
+      * - tt, 27 C (dB)
+        - 9.3
+        - 21.5
+        - 33.7
+        - 41.9
+        - 49.4
+        - 48.4
+        - 43.6
+      * - ss, -40 C (dB)
+        - 11.4
+        - 27.0
+        - 39.4
+        - 51.5
+        - 57.1
+        - 56.7
+        - 51.5
+      * - ff, 125 C (dB)
+        - 7.4
+        - 15.8
+        - 27.3
+        - 35.1
+        - 39.6
+        - 41.3
+        - 37.7
+
+   Below about 0.4 V the pull-down leaves saturation, and above about 0.6 V
+   the pull-up does. With its gate at VIN, MCASN sits in triode at these
+   levels (0.05 V from drain to source at PG = 0.4 V, at tt and at ff,
+   125 C), so the pull-down's output resistance is MPULLDOWN's alone, which
+   is what limits the gain at 125 C. For the sizing engine this means that A1 holds 41 dB
+   only with PG near 0.5 V, well above the 100 mV that DR8 sizes MP for.
+
 Thin-oxide stress
    The gate on thin-oxide stress comes with the regulator's benches. The
    table gives the largest voltage between any two terminals of each 1.8 V
