@@ -16,6 +16,8 @@ xdut vin 0 vref fb pg ibias error_amp
 Vfb fb 0 0.9
 
 * Set PG's level from the replica
+* m multiplies the kit's own device, which ngspice keeps: one finger at
+* 1/150 of the current gives the same gate voltage.
 Xreplica level level vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1 m=150
 Ireplica level 0 8m
 Eshift shifted 0 vol='v(pg) - v(level) + 0.9'

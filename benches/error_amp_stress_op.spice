@@ -12,6 +12,8 @@ Vfb fb 0 0.9
 
 * Set PG where the pass device carries 8 mA
 * The replica is the pass device of the architecture, 7.5 mm at L = 0.5 um.
+* m multiplies the kit's own device, which ngspice keeps: one finger at
+* 1/150 of the current gives the same gate voltage.
 Xreplica level level vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1 m=150
 Ireplica level 0 8m
 Eshift vref 0 vol='v(pg) - v(level) + 0.9'

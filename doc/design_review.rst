@@ -108,8 +108,10 @@ tool" describe them.
        pole near 60 MHz. The quiescent budget becomes 0.8 mA.
      - loadstep at 100 pF at ss_cold and ff_hot, Iin 12 mA, with the loopgain
        crossover at the same points
-     - A1's own row, crossover driving 5.3 pF, exists now. loadstep and
-       loopgain come with the regulator benches.
+     - A1's own row, crossover driving 5.3 pF, exists now. A1 drives PG with
+       a transconductance of 1.3 to 2.1 mS and no separate buffer (the
+       error amplifier's guide says why). loadstep and loopgain come with the
+       regulator benches.
    * - DR8
      - major
      - At ss, -40 C, Iin 10 mA, 8 mA load, trim one step low, VIN is
@@ -118,8 +120,10 @@ tool" describe them.
      - Size MP at the lowest VIN the budgets allow with PG at 100 mV or more.
        That is about 7.5 mm at L = 0.5 um, gate about 5.3 pF.
      - loadreg at ss_cold, Iin 10 mA, trim one step low, printing PG
-     - A1's own row, the PG low level at ss, -40 C, VIN = 1.36 V, exists now.
-       loadreg comes with the regulator benches.
+     - A1's own row, the PG low level at ss, -40 C, VIN = 1.36 V, exists now
+       and is met. A1 keeps 41 dB only with PG near 0.5 V at VIN = 1.4 V, so
+       the sizing engine must weigh MP's width against A1's gain. loadreg
+       comes with the regulator benches.
    * - DR9
      - major
      - Iin 20 mA, ss, -40 C, C_L 300 nF, C_in 1 nF, no load. A2 saturates
@@ -139,8 +143,9 @@ tool" describe them.
        layout exists.
      - A timed CI run, and the characterise run at release
      - CI signs off A1 at the three corners now, and .ci/run prints its time
-       and core count. The characterise run comes with the regulator benches,
-       the timed start-up with the regulator layout.
+       and core count. ``make characterise`` runs A1's rows at all seven
+       corners now. The regulator's benches join it with the regulator
+       benches, the timed start-up with the regulator layout.
    * - DR11
      - minor
      - A 14 uVrms budget for a 40 um2 nfet_01v8 pair leaves the output far
@@ -148,5 +153,8 @@ tool" describe them.
      - Size the A1 pair for the noise row at 75% of its limit unless offset
        binds. If it binds, list the fault as a miss. Noise is never raised.
      - noise at tt with the input_pair_quarter patch
-     - A1's input-referred noise row exists now. The pair sizing comes with
-       the sizing engine, the noise bench and fault with the regulator benches.
+     - A1's input-referred noise row exists now. The starting pair is sized
+       by offset, which binds: it gives 35 to 42 uVrms against the target of
+       84, so input_pair_quarter may stay a miss. The pair sizing comes with
+       the sizing engine, the noise bench and fault with the regulator
+       benches.

@@ -236,11 +236,14 @@ Known limits
 Gain at low VIN and hot corners
    At ff_hot with VIN = 1.4 V and PG at 0.4 V, MCASN's gate at VIN leaves
    its source above PG, so MCASN leaves saturation and the gain falls to
-   34.9 dB. Three changes were simulated on the schematic, with the earlier
-   mirror ratio of 5, and none met the row at every corner. MCASN at 5, 8
+   34.9 dB. Four changes were simulated on the schematic, the first two with the
+   earlier mirror ratio of 5, and none met the row at every corner. MCASN at 5, 8
    and 40 um gave 22.1, 28.5 and 37.1 dB at ff_hot. A gate bias for MCASN
    from a 5 V diode fed from the stack line gave 41.0 dB at ff_hot but
-   31.3 dB at ss_cold, where the feed starves. A 5 V pull-down without
+   31.3 dB at ss_cold, where the feed starves. On the present sizes, a
+   wide-swing bias for MCASN (a replica of MCASN over a replica of
+   MPULLDOWN, fed from the stack line) gave 35.5 to 36.1 dB at ff_hot and
+   28.4 dB at ss_cold for the same reason. A 5 V pull-down without
    cascode, in an early probe run without the hsa setting and with PG set by
    the replica of MP, gave 24.8 to 28.5 dB at ss, -40 C. The row stays in
    signoff/pending with its best figure.

@@ -10,7 +10,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIXTURES = ROOT / "tests" / "fixtures"
 SCHEMATIC = Path("xschem") / "error_amp.sch"
 NETLIST = Path("build") / "netlist" / "error_amp.spice"
 PORTS = ["VIN", "VSS", "VREF", "FB", "PG", "IBIAS"]
@@ -186,7 +185,7 @@ def test_netlist_sizes(built):
 
 def test_netlist_nets_match_reference(built):
     project, result = built
-    reference_subckt, reference = read_netlist(FIXTURES / "error_amp_reference.spice")
+    reference_subckt, reference = read_netlist(CASES / "error_amp_connections.spice")
     subckt, devices = read_netlist(project / NETLIST)
     assert subckt == reference_subckt
     assert sorted(devices) == sorted(reference)

@@ -39,7 +39,8 @@ def test_tcltest_suite():
     assert code == 0
     assert total > 0
     assert failed == 0
-    assert passed + skipped == total
+    assert skipped == 0
+    assert passed == total
 
 
 def test_runner_fails_on_a_failing_test():

@@ -13,6 +13,8 @@ Vvout vout 0 1.2
 Vpg pg 0 1.1
 
 * Pass device
+* m multiplies the kit's own device, which ngspice keeps: one finger at
+* 1/150 of the current gives the same gate voltage.
 Xpass vout pg vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1 m=150
 
 .control

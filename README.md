@@ -35,6 +35,16 @@ which runs `python3 -m pytest -q tests`. That one run covers the pytest tests an
 
 xschem in batch mode needs a .xschem folder in your HOME, so create it first with `mkdir -p $HOME/.xschem`.
 
+## What exists
+
+| Cell | Guide | State |
+|---|---|---|
+| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain is missed at the hot corners with VIN = 1.4 V |
+
+The regulator around it is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
+
+A clean clone's `bash .ci/run` took 74 s on this machine's 8 cores (the run of 2026-12-21 for the commit that brought the error amplifier). The tests took about 60 s of it and `make signoff` about 12 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
+
 ## Make targets
 
 | Target | What it does |
@@ -42,7 +52,8 @@ xschem in batch mode needs a .xschem folder in your HOME, so create it first wit
 | schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
 | layout | draws the layout from the sizes with Magic into build/gds |
 | signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
-| test | runs the pytest and tcltest suites |
+| characterise | runs schematic and layout, then signoff on signoff/shuntldo_full.toml at all seven corners |
+| test | runs schematic, then the pytest and tcltest suites |
 
 ## Using the package
 
