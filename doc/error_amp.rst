@@ -221,7 +221,7 @@ fixed-seed mismatch samples at tt.
      - 53.5 mV at ss_cold, VIN 1.36
      - met
 
-The layout is 68.96 um by 33.77 um. drc (KLayout's deck and Magic's full
+The layout spans 76.32 um by 34.85 um (2676 um2 in lvs). drc (KLayout's deck and Magic's full
 rules), lvs (16 devices and 6 ports) and pex pass. The wiring capacitance
 took about 5 degrees of phase margin from the schematic's figures, mostly on
 the mirror nodes load1 and load2.
