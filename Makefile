@@ -4,18 +4,59 @@ XSCHEM ?= xschem
 MAGIC ?= magic
 PYTHON ?= python3
 
-.PHONY: all schematic layout signoff characterise test clean
+# Find the kit where PDK_ROOT is unset, as this kind of machine keeps it
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# Debian packages: tclsh with its tcltest
+DEBIAN_PACKAGES = tcl
+
+# Tools that no package here installs
+TOOLS = $(XSCHEM) $(MAGIC) ngspice netgen klayout signoff
+
+.PHONY: all setup tools debian-packages python-packages schematic layout signoff characterise test clean
 
 # Build every view
 all: schematic layout
 
+# Install and check what the other targets use
+setup: debian-packages python-packages tools
+
+# Check the tools and the kit that no package here installs
+tools:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool is not installed, and make cannot install it"; exit 1; }; \
+	done
+	@echo "setup: tools present: $(TOOLS)"
+	@test -d $(PDK_ROOT)/sky130A || { echo "setup: no sky130A under $(PDK_ROOT)"; exit 1; }
+	@echo "setup: kit at $(PDK_ROOT)/sky130A"
+
+# Install missing Debian packages
+debian-packages:
+	@missing=""; \
+	for package in $(DEBIAN_PACKAGES); do \
+	    dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q 'install ok installed' || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "setup: installing$$missing"; \
+	    export DEBIAN_FRONTEND=noninteractive; \
+	    apt-get update && apt-get install -y $$missing; \
+	else \
+	    echo "setup: Debian packages present: $(DEBIAN_PACKAGES)"; \
+	fi
+
+# Install the Python packages that the tests import
+python-packages:
+	@echo "setup: Python packages from requirements.txt for $$($(PYTHON) -c 'import sys; print(sys.executable)')"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
 # Write sizes into the schematic and netlist it
-schematic:
+schematic: tools
 	mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -r -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --script xschem/build.tcl
 
 # Draw the layout from the sizes
-layout:
+layout: tools
 	mkdir -p build/gds build/mag
 	$(MAGIC) -dnull -noconsole -rcfile .magicrc layout/error_amp.tcl
 
@@ -28,7 +69,7 @@ characterise: schematic layout
 	signoff run signoff/shuntldo_full.toml
 
 # Run the tests
-test: schematic
+test: debian-packages python-packages schematic
 	$(PYTHON) -m pytest -q tests
 
 # Remove built files

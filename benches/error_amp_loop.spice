@@ -10,10 +10,11 @@ xdut vin 0 vref fb pg ibias error_amp
 * Hold FB at the reference
 Vfb fb 0 0.9
 
-* Close the loop with PG at vin - 1.0 V
+* Close the loop with PG at pg_level, vin - 1.0 V unless a run sets it
 * The shift is the gap between PG and the 0.9 V that VREF settles at.
 * The inductor closes the loop at DC and opens it for the AC sweep.
-Vshift pg shifted {vin - 1.9}
+.param pg_level = {vin - 1.0}
+Vshift pg shifted {pg_level - 0.9}
 Lloop shifted vref 1G
 
 * Inject the drive at VREF

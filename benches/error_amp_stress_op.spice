@@ -1,5 +1,8 @@
 error_amp operating point at the highest input
 
+* The post step benches/thin_oxide_op.py reads the rawfile that this deck
+* writes and prints the largest terminal voltage of each 1.8 V device.
+
 * Supply and bias
 Vvin vin 0 {vin}
 Ibias vin ibias 5u
@@ -24,6 +27,10 @@ Cgate pg 0 5.3p
 .control
 set num_threads=1
 op
+
+* Keep every node voltage for the post step
+set filetype=ascii
+write operating_point.raw
 .endc
 
 .end

@@ -1,23 +1,22 @@
 """Thin-oxide terminal voltages"""
 
-# Runs an operating point of a cell and prints, for every 1.8 V device, the
-# largest voltage between any two of its terminals. A device above the limit
-# makes the run fail.
+# Runs as the post step of an operating-point bench under signoff. It reads
+# the cell netlist that signoff simulated ($SIGNOFF_NETLIST) and the ASCII
+# rawfile that the deck wrote into its run folder ($SIGNOFF_DIR), and prints,
+# for every 1.8 V device of the cell, the largest voltage between any two of
+# its terminals, then thin_oxide_max_v. A device, net or file it cannot read
+# makes it exit non-zero, which voids the run.
 
 import argparse
-import re
+import os
 import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import run_deck  # noqa: E402
 
 THIN_MODELS = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
     "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt",
 }
 TERMINALS = ("d", "g", "s", "b")
-VOLTAGE_LINE = re.compile(r"^\s*v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class StressError(RuntimeError):
@@ -25,7 +24,7 @@ class StressError(RuntimeError):
 
 
 def thin_devices(netlist_text, cell):
-    """Return {instance: (model, {terminal: net})} for the cell's 1.8 V devices."""
+    """Return (ports, {instance: (model, {terminal: net})}) for the cell's 1.8 V devices."""
     devices, inside, ports = {}, False, None
     for line in netlist_text.splitlines():
         words = line.split()
@@ -46,6 +45,62 @@ def thin_devices(netlist_text, cell):
     return ports, devices
 
 
+def instance_line(deck_text, instance):
+    """Return (cell, nets) of the one line that places INSTANCE in the deck."""
+    found = [line.split() for line in deck_text.splitlines()
+             if line.split()[:1] and line.split()[0].lower() == instance.lower()]
+    if len(found) != 1:
+        raise StressError(f"expected one line for {instance} in the deck, found {len(found)}")
+    words = found[0]
+    if len(words) < 3:
+        raise StressError(f"the line for {instance} names no nets: {' '.join(words)}")
+    return words[-1], [net.lower() for net in words[1:-1]]
+
+
+def read_raw(text):
+    """Return {vector: value} of a one-point ASCII rawfile."""
+    lines = text.splitlines()
+    header = {}
+    index = 0
+
+    # Read the header up to the variable list
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        name, separator, value = lines[index].partition(":")
+        if separator:
+            header[name.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise StressError("the rawfile has no variable or point count") from error
+    if points != 1:
+        raise StressError(f"the rawfile holds {points} points, not one operating point")
+    if header.get("Flags", "").split()[:1] != ["real"]:
+        raise StressError("the rawfile is not real-valued ASCII")
+
+    # Read the variable names
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 2:
+            raise StressError(f"unreadable variable line: {line.strip()}")
+        names.append(words[1].lower())
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or lines[index].strip() != "Values:":
+        raise StressError("the rawfile's variable list is cut short")
+
+    # Read the one point
+    words = " ".join(lines[index + 1:]).split()
+    if len(words) != count + 1:
+        raise StressError(f"the rawfile has {len(words) - 1} values for {count} variables")
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError as error:
+        raise StressError(f"unreadable value in the rawfile: {error}") from error
+    return dict(zip(names, values))
+
+
 def largest_pair(voltages):
     """Return (largest voltage between two terminals, the two terminals)."""
     if len(voltages) < 2:
@@ -60,84 +115,74 @@ def largest_pair(voltages):
     return best
 
 
-def parse_voltages(log):
-    """Return {node: volts} from ngspice's print lines."""
-    voltages = {}
-    for line in log.splitlines():
-        match = VOLTAGE_LINE.match(line)
-        if match:
-            try:
-                voltages[match.group(1).lower()] = float(match.group(2))
-            except ValueError as error:
-                raise StressError(f"unreadable voltage line: {line.strip()}") from error
-    return voltages
-
-
-def probe_name(net, ports, top_nets):
-    # Name a net as the bench sees it
+def node_voltage(net, ports, nets, instance, raw):
+    """Return the voltage of a cell net from the rawfile."""
+    net = net.lower()
     if net in ports:
-        return top_nets[ports.index(net)].lower()
-    return f"xdut.{net}".lower()
+        name = nets[ports.index(net)]
+    else:
+        name = f"{instance}.{net}".lower()
+    if name in ("0", "gnd"):
+        return 0.0
+    key = f"v({name})"
+    if key not in raw:
+        raise StressError(f"the rawfile has no {key}")
+    return raw[key]
 
 
-def report(devices, ports, top_nets, voltages, limit):
-    """Return (rows, worst) and fail on any missing voltage."""
+def report(devices, ports, nets, instance, raw):
+    """Return rows of (device, model, largest voltage, terminal pair)."""
     rows = []
     for name, (model, terminals) in sorted(devices.items()):
-        values = {}
-        for terminal, net in terminals.items():
-            probe = probe_name(net, ports, top_nets)
-            if probe == "0":
-                values[terminal] = 0.0
-            elif probe in voltages:
-                values[terminal] = voltages[probe]
-            else:
-                raise StressError(f"no voltage for {name} terminal {terminal} (net {net})")
+        values = {terminal: node_voltage(net, ports, nets, instance, raw)
+                  for terminal, net in terminals.items()}
         gap, pair = largest_pair(values)
-        rows.append((name, model, gap, pair, gap > limit))
-    return rows, max(row[2] for row in rows)
+        rows.append((name, model, gap, pair))
+    return rows
 
 
 def main():
     parser = argparse.ArgumentParser(description="Largest terminal voltage of each 1.8 V device.")
-    parser.add_argument("--netlist", default="build/netlist/error_amp.spice")
-    parser.add_argument("--bench", default="benches/error_amp_stress_op.spice")
-    parser.add_argument("--cell", default="error_amp")
-    parser.add_argument("--nets", default="vin 0 vref fb pg ibias",
-                        help="the bench's nets on the cell's ports, in port order")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, default=27)
-    parser.add_argument("--vin", default="2.1")
-    parser.add_argument("--limit", type=float, default=1.95)
+    parser.add_argument("deck", help="the bench deck, for the line that places the cell")
+    parser.add_argument("--instance", default="xdut")
+    parser.add_argument("--raw", default="operating_point.raw",
+                        help="the rawfile that the deck writes in its run folder")
     args = parser.parse_args()
 
     try:
-        # Read the devices
-        print(f"thin_oxide_op: reading {args.netlist}", file=sys.stderr)
-        ports, devices = thin_devices(Path(args.netlist).read_text(), args.cell)
-        top_nets = args.nets.split()
-        if len(top_nets) != len(ports):
-            raise StressError(f"{len(top_nets)} bench nets for {len(ports)} ports")
+        # Find the run
+        try:
+            run_folder = Path(os.environ["SIGNOFF_DIR"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as error:
+            raise StressError(f"{error.args[0]} is not set; run this as a signoff post step")
 
-        # Print every net after the operating point
-        probes = sorted({probe_name(net, ports, top_nets) for _, terms in devices.values()
-                         for net in terms.values()} - {"0"})
-        control = [f"print v({probe})" for probe in probes]
-        run = run_deck.run_deck(args.bench, args.netlist, {"vin": args.vin}, args.corner,
-                                args.temp, extra_control=control)
-        rows, worst = report(devices, ports, top_nets, parse_voltages(run.log), args.limit)
-    except (StressError, run_deck.DeckError, OSError) as error:
+        # Read the devices and the bench's nets on the cell's ports
+        print(f"thin_oxide_op: reading {netlist}", file=sys.stderr)
+        cell, nets = instance_line(Path(args.deck).read_text(), args.instance)
+        ports, devices = thin_devices(netlist.read_text(), cell)
+        if len(nets) != len(ports):
+            raise StressError(f"{len(nets)} bench nets for the {len(ports)} ports of {cell}")
+
+        # Read the operating point
+        print(f"thin_oxide_op: reading {run_folder / args.raw}", file=sys.stderr)
+        raw = read_raw((run_folder / args.raw).read_text())
+        rows = report(devices, [port.lower() for port in ports], nets, args.instance, raw)
+    except (StressError, OSError) as error:
         print(f"thin_oxide_op: {error}", file=sys.stderr)
         return 1
 
     # Print the table
-    print(f"| device | model | largest V | between | at VIN = {args.vin} V, {args.corner}, {args.temp:g} C |")
-    print("|---|---|---|---|---|")
-    for name, model, gap, pair, over in rows:
-        flag = f"above {args.limit} V" if over else ""
-        print(f"| {name} | {model.replace('sky130_fd_pr__', '')} | {gap:.3f} | {pair[0]}-{pair[1]} | {flag} |")
-    print(f"thin_oxide_max_v = {worst:.4f}")
-    return 1 if worst > args.limit else 0
+    print("| device | model | largest V | between |")
+    print("|---|---|---|---|")
+    for name, model, gap, pair in rows:
+        print(f"| {name} | {model.replace('sky130_fd_pr__', '')} | {gap:.3f} | {pair[0]}-{pair[1]} |")
+
+    # Print the figures
+    for name, _, gap, _ in rows:
+        print(f"largest_v_{name.lower()} = {gap:.4f}")
+    print(f"thin_oxide_max_v = {max(row[2] for row in rows):.4f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -127,7 +127,9 @@ Benches and rows
 
 Each bench feeds IBIAS with 5 uA and loads PG with 5.3 pF. In the loop
 benches FB is held at 0.9 V and PG is fed back to VREF through a DC level
-shift and a 1 GH inductor, with the AC drive at VREF through 1 F.
+shift and a 1 GH inductor, with the AC drive at VREF through 1 F. The loop
+bench holds PG at its parameter pg_level, which is VIN - 1.0 V unless you
+set it with ``--at pg_level=...``. The rows never set it.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +253,10 @@ Gain at low VIN and hot corners
 Gain where the pass device sets PG
    With PG where a replica of MP carries 8 mA (benches/error_amp_loop_pass.spice),
    PG sits at 0.19 V at ss, -40 C and VIN = 1.4 V, and the pull-down stack
-   leaves saturation. ``benches/run_deck.py`` on the schematic gave these
-   figures:
+   leaves saturation. These figures come from ``signoff sim
+   signoff/shuntldo.toml error_amp_loop_pass --schematic --corner C`` at
+   tt, ss_cold and ff_hot, the runs of 2026-12-21 on the sizes of the
+   commit that moved the benches to ``signoff sim``:
 
    .. list-table::
       :header-rows: 1
@@ -278,8 +282,10 @@ Gain where the pass device sets PG
    regulator's loadreg bench judges what they cost.
 
    The gain at VIN = 1.4 V against PG's level shows the window where A1
-   keeps its gain. These come from the loop bench on the schematic, run by
-   ``benches/run_deck.py`` with the level shift set for each PG:
+   keeps its gain. These come from the loop bench on the schematic,
+   ``signoff sim signoff/shuntldo.toml error_amp_loop --schematic --corner C
+   --at vin=1.4 --at pg_level=0.1,0.2,0.3,0.4,0.5,0.6,0.7`` at tt, ss_cold
+   and ff_hot, the runs of 2026-12-21 on the same sizes:
 
    .. list-table::
       :header-rows: 1
@@ -328,30 +334,53 @@ Thin-oxide stress
    The gate on thin-oxide stress comes with the regulator's benches. The
    table gives the largest voltage between any two terminals of each 1.8 V
    device at VIN = 2.1 V, from an operating point of the schematic with PG
-   where the replica of MP carries 8 mA (``python3 benches/thin_oxide_op.py
-   --corner C --temp T``). Only this regulating point was run. The rails of
-   PG and transients come with the regulator's stress bench.
+   where the replica of MP carries 8 mA. You get it with
+
+   .. code-block:: sh
+
+      signoff sim signoff/shuntldo.toml error_amp_stress_op --schematic --corner ss_cold --at vin=2.1
+
+   The bench writes its operating point to a rawfile, and its post step
+   ``benches/thin_oxide_op.py`` prints one figure largest_v_DEVICE for each
+   1.8 V device, thin_oxide_max_v, and a table with the two terminals of
+   each in post.log of the run folder. No row reads the bench, so ``signoff
+   run`` leaves it out. The figures below are the runs of 2026-12-21 at tt,
+   ss_cold and ff_hot on the sizes of the commit that moved the benches to
+   ``signoff sim``. Only this regulating point was run. The rails of PG and
+   transients come with the regulator's stress bench.
 
    .. list-table::
       :header-rows: 1
 
       * - Device
-        - tt, 27 C
-        - ss, -40 C
-        - ff, 125 C
+        - tt
+        - ss_cold
+        - ff_hot
       * - MBIAS
         - 0.764
         - 0.810
         - 0.711
-      * - MTAIL, MSINK
+      * - MTAIL
+        - 0.764
+        - 0.810
+        - 0.711
+      * - MSINK
         - 0.764
         - 0.810
         - 1.070
-      * - MFB, MREF
+      * - MFB
         - 1.333
         - 1.176
         - 1.527
-      * - MLOAD1, MLOAD2, MMIRROR, MPULLUP
+      * - MREF
+        - 1.332
+        - 1.174
+        - 1.525
+      * - MLOAD1, MPULLUP
+        - 0.767
+        - 0.924
+        - 0.573
+      * - MLOAD2, MMIRROR
         - 0.768
         - 0.926
         - 0.575
@@ -359,10 +388,14 @@ Thin-oxide stress
         - 0.782
         - 0.945
         - 0.578
-      * - MCASMIRROR, MSTACK2
+      * - MCASMIRROR
         - 1.485
         - 1.860
         - 1.341
+      * - MSTACK2
+        - 1.485
+        - 1.860
+        - 1.030
       * - MSTACK1
         - 0.682
         - 0.855
@@ -377,7 +410,7 @@ Thin-oxide stress
         - 1.075
 
    The largest is 1.860 V, between the VIN bulk and the casp gate line of
-   MCASMIRROR and MSTACK2 at ss, -40 C, 0.09 V inside the limit of 1.95 V.
+   MCASMIRROR and MSTACK2 at ss_cold, 0.09 V inside the limit of 1.95 V.
    Their bulks can move to their sources in wells of their own if the
    regulator's stress bench needs the margin.
 

@@ -1,8 +1,10 @@
 """Thin-oxide operating point tests"""
 
-# The pure parts of benches/thin_oxide_op.py on small made-up inputs, then one
-# run at tt compared with the devices' own operating-point voltages.
+# The parts of benches/thin_oxide_op.py on small made-up inputs, then one
+# run of its bench under `signoff sim --schematic` at tt, compared with the
+# device's own operating-point values.
 
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -13,10 +15,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import thin_oxide_op as stress  # noqa: E402
-from run_deck import run_deck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-NETLIST = ROOT / "build" / "netlist" / "error_amp.spice"
+CHECKS = "tests/cases/error_amp_checks.toml"
+DEVICE = {"XA": ("sky130_fd_pr__nfet_01v8", {"d": "a", "g": "b", "s": "VSS", "b": "VSS"})}
+RAW = """Title: test
+Plotname: Operating Point
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(vin)\tvoltage
+\t1\tv(xdut.a)\tvoltage
+\t2\tv(xdut.b)\tvoltage
+Values:
+ 0\t2.1
+\t1.5
+\t0.25
+"""
 
 
 # Pick the largest pair in either order
@@ -31,47 +47,82 @@ def test_largest_pair_either_order():
     assert stress.largest_pair({"d": 1.7, "s": 0.2})[0] == pytest.approx(1.5)
 
 
-# Flag a device just past the limit
-def test_limit_edges():
-    print("limit edges")
-    devices = {"XA": ("sky130_fd_pr__nfet_01v8", {"d": "a", "g": "b", "s": "VSS", "b": "VSS"})}
-    ports = ["VSS"]
-    at_limit = {"xdut.a": 1.95, "xdut.b": 0.5}
-    past_limit = {"xdut.a": 1.951, "xdut.b": 0.5}
-    rows, worst = stress.report(devices, ports, ["0"], at_limit, 1.95)
-    assert worst == pytest.approx(1.95) and not rows[0][4]
-    rows, worst = stress.report(devices, ports, ["0"], past_limit, 1.95)
-    assert worst == pytest.approx(1.951) and rows[0][4]
+# Map ports to the bench's nets and inner nets to the instance
+def test_report_reads_ports_and_inner_nets():
+    print("ports and inner nets")
+    raw = stress.read_raw(RAW)
+    assert raw == {"v(vin)": 2.1, "v(xdut.a)": 1.5, "v(xdut.b)": 0.25}
+    rows = stress.report(DEVICE, ["vss"], ["0"], "xdut", raw)
+    assert rows == [("XA", "sky130_fd_pr__nfet_01v8", pytest.approx(1.5), ("b", "d"))]
+
+
+# Read the bench's instance line
+def test_instance_line():
+    print("instance line")
+    deck = "title\nVvin vin 0 2.1\nxdut vin 0 vref fb pg ibias error_amp\n"
+    assert stress.instance_line(deck, "xdut") == ("error_amp", ["vin", "0", "vref", "fb", "pg", "ibias"])
+    with pytest.raises(stress.StressError):
+        stress.instance_line(deck + "XDUT a b error_amp\n", "xdut")
+    with pytest.raises(stress.StressError):
+        stress.instance_line("title\n", "xdut")
 
 
 # Fail on missing or garbled inputs
-def test_missing_and_garbled_inputs():
-    print("missing and garbled inputs")
+@pytest.mark.parametrize("raw", [
+    RAW.replace("No. Points: 1", "No. Points: 2"),
+    RAW.replace("\t0.25\n", ""),
+    RAW.replace("\t1.5\n", "\tone\n"),
+    RAW.replace("No. Variables: 3", "No. Variables: 4"),
+    RAW.replace("Flags: real", "Flags: complex"),
+    "",
+])
+def test_garbled_rawfile(raw):
+    print("garbled rawfile must fail")
     with pytest.raises(stress.StressError):
-        stress.parse_voltages("v(xdut.a) = nothing\n")
+        stress.read_raw(raw)
+
+
+def test_missing_inputs():
+    print("missing subcircuit, device and voltage")
     with pytest.raises(stress.StressError):
         stress.thin_devices((CASES / "thin_oxide_no_subckt.spice").read_text(), "error_amp")
-    devices = {"XA": ("sky130_fd_pr__nfet_01v8", {"d": "a", "g": "b", "s": "VSS", "b": "VSS"})}
     with pytest.raises(stress.StressError):
-        stress.report(devices, ["VSS"], ["0"], {"xdut.a": 1.0}, 1.95)
+        stress.thin_devices(".subckt error_amp A B\nR1 A B 1k\n.ends\n", "error_amp")
+    with pytest.raises(stress.StressError):
+        stress.report(DEVICE, ["vss"], ["0"], "xdut", {"v(xdut.a)": 1.0})
     with pytest.raises(stress.StressError):
         stress.largest_pair({"d": 1.0})
 
 
+# Refuse to run outside signoff
+def test_needs_signoff_run_folder(tmp_path):
+    print("post step outside signoff must fail")
+    environment = {"PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "thin_oxide_op.py"),
+                             "benches/error_amp_stress_op.spice"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def simulate(bench):
+    """Run one bench of the checks at tt, VIN = 2.1 V, and return its values.csv rows"""
+    command = ["signoff", "sim", CHECKS, bench, "--schematic", "--corner", "tt", "--at", "vin=2.1"]
+    print("running:", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout[-3000:], result.stderr[-3000:])
+    assert result.returncode == 0
+    values = ROOT / "build" / "signoff" / f"error_amp_checks.sim.{bench}" / "spec" / "values.csv"
+    with values.open(newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
 # Compare one device with its own operating point
 def test_input_device_against_device_operating_point():
-    print("XMFB bulk-drain voltage against @m[vds] - @m[vbs]")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "thin_oxide_op.py")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    row = [line for line in result.stdout.splitlines() if line.startswith("| XMFB |")]
-    assert len(row) == 1, result.stdout
-    table_value = float(row[0].split("|")[3])
-
-    # Read the device's own voltages
-    device = "@m.xdut.xmfb.msky130_fd_pr__nfet_01v8"
-    control = [f"let drain_bulk = {device}[vds] - {device}[vbs]",
-               "echo \"drain_bulk = $&drain_bulk\""]
-    run = run_deck(ROOT / "benches" / "error_amp_stress_op.spice", NETLIST, {"vin": "2.1"},
-                   extra_control=control, workdir=ROOT / "build" / "tests" / "thin_oxide")
-    assert abs(run.value("drain_bulk")) == pytest.approx(table_value, abs=1e-3)
+    print("XMFB largest voltage against |@m[vds] - @m[vbs]|")
+    table = [row for row in simulate("error_amp_stress_op") if row["row"] == "check_thin_oxide_mfb"]
+    device = [row for row in simulate("error_amp_stress_device") if row["row"] == "check_drain_bulk"]
+    assert len(table) == 1 and len(device) == 1
+    print(f"table {table[0]['value']} V, device {device[0]['value']} V")
+    assert float(table[0]["value"]) == pytest.approx(float(device[0]["value"]), abs=1e-3)

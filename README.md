@@ -11,11 +11,11 @@ denim-slope designs a Shunt-LDO regulator for serially powered front-end chips o
 | ngspice | 45 | every bench |
 | netgen | 1.5 | layout against schematic |
 | KLayout | 0.30 | the kit's DRC deck |
-| tclsh with tcllib | Tcl 8.6 | the denimslope package and its tcltest suite |
+| tclsh with tcltest | Tcl 8.6 | the denimslope package's tcltest suite |
 | python3 with pytest | 3.11 or later | the tests |
 | signoff | installed | the project's sign-off |
 
-The kit is sky130A under $PDK_ROOT.
+The kit is sky130A under $PDK_ROOT, which the Makefile takes as /opt/pdk where it is unset.
 
 signoff judges what the project has built and builds nothing itself. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, and the design is not signed off yet.
 
@@ -33,7 +33,9 @@ You run the tests with
 
 which runs `python3 -m pytest -q tests`. That one run covers the pytest tests and the tcltest suite.
 
-xschem in batch mode needs a .xschem folder in your HOME, so create it first with `mkdir -p $HOME/.xschem`.
+Each command does its own set-up. Both check that xschem, Magic, ngspice, netgen, KLayout, signoff and the kit are there, since no package installs them, and create the .xschem folder that xschem's batch mode needs in your HOME. `make test` also installs Debian's tcl where tclsh is missing and the Python packages of requirements.txt into the python3 that it runs. `make setup` does all of the set-up alone.
+
+The schematic build prints two lines of `tclvareval(): error executing ... can't read "simulate_bg"`. xschem 3.4.7 prints them in batch mode whenever it saves a changed schematic, with or without the project's xschemrc, and they do no harm.
 
 ## What exists
 
@@ -49,11 +51,12 @@ A clean clone's `bash .ci/run` took 105 s on this machine's 8 cores (the run of 
 
 | Target | What it does |
 |---|---|
+| setup | installs the Debian and Python packages and checks the tools and the kit |
 | schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
 | layout | draws the layout from the sizes with Magic into build/gds |
 | signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
 | characterise | runs schematic and layout, then signoff on signoff/shuntldo_full.toml at all seven corners |
-| test | runs schematic, then the pytest and tcltest suites |
+| test | installs what the tests use, runs schematic, then the pytest and tcltest suites |
 
 ## Using the package
 
