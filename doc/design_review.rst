@@ -4,10 +4,12 @@ Design review
 The Shunt-LDO regulator holds VIN on the line Vin = Vofs + Reff * Iin with its
 shunt loop and regulates VOUT at 1.2 V with its LDO loop, as section "The
 regulator" of "Shunt-LDO and the denim-slope sizing tool" describes. "Design
-review of the Shunt-LDO plan" lists eleven faults in that plan, keyed DR1 to
-DR11, and the architecture now carries the fix for each. The table below gives
-you, for each key, the failing case with its numbers, the fix, the test or run
-that covers it, and how far that coverage exists in this repository.
+review of the Shunt-LDO plan" lists faults in that plan in three rounds,
+keyed DR1 to DR22, and the architecture now carries the fix for each. The
+tables below give you, for each key, the failing case with its numbers, the
+fix, the test or run that covers it, and how far that coverage exists in this
+repository. The last table holds the cases of "Cases from a second review of
+the plan".
 
 This repository holds the project skeleton and the error amplifier A1 (cell
 error_amp). A1 is an xschem schematic with a Magic layout that
@@ -158,3 +160,171 @@ tool" describe them.
        84, so input_pair_quarter may stay a miss. The pair sizing comes with
        the sizing engine, the noise bench and fault with the regulator
        benches.
+
+The second round reviewed the LDO loop with A1 as built, and the third the
+LDO with its PG driver, minimum current and transient path. Their fixes
+replace the LDO parts of DR7 and DR8.
+
+.. list-table:: Faults of the LDO loop and their coverage
+   :header-rows: 1
+   :widths: 5 8 30 27 18 22
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - DR12
+     - critical
+     - ss, -40 C, Iin 10 mA, loads 0 to 8 mA on the trimmed line put VIN at
+       1.352 V and PG at 0.094 V for 8 mA, where A1's pull-down is in
+       triode. VOUT moves 29.5 mV against the 10 mV row.
+     - A1 keeps its gain from PG of about 0.08 V to within 0.4 V of VIN, or
+       MP is wide enough that PG stays where A1 has gain. The engine
+       integrates 1/A1 along PG's path at the trimmed ss_cold line.
+     - LDO half at ss_cold, VIN 1.352 V, loads 0 to 8 mA, printing PG, and
+       loadreg at the same point
+     - A1's stretch row ea_gain_at_pass_level shows the gain where a replica
+       of MP sets PG (24.3 dB at ss_cold, VIN 1.4 V). The LDO half and
+       loadreg are not built yet.
+   * - DR13
+     - critical
+     - With PG as A1's high-impedance node the loop has two low poles, and
+       the compensation path's gain follows gm1 of MP, about 700 times over
+       the loads. A small-signal sweep found at best 25 degrees.
+     - The LDO loop study compares a low-impedance PG driver, a sense path
+       whose gain does not follow gm1, and a minimum current through MP.
+     - LDO loop bench at C_L 100 pF and 300 nF, loads 0, 1, 8 and 15 mA, at
+       ss_cold and ff_hot
+     - Not yet. It comes with the LDO half benches.
+   * - DR14
+     - critical
+     - ff, 125 C, C_L 100 pF, Iin 12 mA, 1 to 10 mA in 100 ns. Designs with
+       45 degrees cross at 9.9 MHz or less and droop about 233 mV.
+     - Crossover of 30 MHz or more at 1 mA of load with 45 degrees there.
+       A1's gm into PG holds at ff_hot.
+     - loadstep at ff_hot, 100 pF, Iin 12 mA, at C_in of 1 nF and 1 uF
+     - A1's ea_crossover row holds 39 to 114 MHz into 5.3 pF. loadstep is
+       not built yet.
+   * - DR15
+     - major
+     - At 100 pF the FB pole 1/((Cs + C_A1) Rx) falls within a factor of two
+       of the zeros, which neither equation 2.1 nor omega_n contains.
+     - The engine's loop model and its sympy test include the FB pole and
+       the CS node. The study weighs injecting at a low-impedance node of A1.
+     - loopgain at 100 pF, and an AC fit with a pole term
+     - Not yet. It comes with the sizing engine and loopgain.
+   * - DR16
+     - major
+     - At 300 nF the zeros' damping is near 0.004. A sweep of 100 points a
+       decade steps over the notch, and an unresolved notch turns the
+       unwrapped phase by 360 degrees.
+     - Refine every sign change of the magnitude minus 1, sweep densely
+       around each omega_n, and take 180 minus the magnitude of the wrapped
+       phase.
+     - A synthetic loop with damping 0.004 and a notch to 0.5, and a notch
+       the coarse sweep misses
+     - Not yet. It comes with the crossing finder of the LDO half benches.
+   * - DR17
+     - critical
+     - No passive setting of the LDO half holds both the 100 pF step and the
+       margin. A PG driver brought load regulation to 3.0 to 5.7 mV but
+       oscillated in the 300 nF step.
+     - A transient path for large, fast excursions of VOUT, a minimum
+       current of about 100 uA through MP, and a PG driver made to settle
+       first.
+     - ldo_step at 100 pF and ldo_loop at every C_L and load, at the three
+       corners, with the transient path in place
+     - Not yet. It comes with the PG driver and the transient path.
+   * - DR18
+     - critical
+     - Edge detectors that met the 100 pF step left about 125 uA on PG at
+       rest, and load regulation at ss_cold went to 88 mV. The PG driver
+       oscillated near 60 MHz at a constant 1 mA load with 300 nF.
+     - The transient path leaves no static current on PG. The driver's
+       oscillation is found and cured first, and every loop bench point gets
+       a constant-load transient.
+     - ldo_loadreg with the path at ss_cold, a constant-load transient at
+       every ldo_loop point, and mismatch samples of the path's offset
+     - Not yet. It comes with the PG driver and the transient path.
+   * - DR19
+     - critical
+     - Detectors controlled by V(VIN) - V(VOUT) switch off when VIN sags
+       140 mV in a step at C_in 1 nF, and fire when VIN climbs 0.37 V at the
+       start-up hand-off.
+     - The transient path senses VOUT against a bias referred to VSS or
+       VREF, never against VIN.
+     - LDO half steps of VIN at constant load, loadstep at C_in 1 nF, and
+       startup at ss_cold, Iin 20 mA, C_in 1 nF, C_L 300 nF
+     - Not yet. It comes with the transient path.
+   * - DR20
+     - critical
+     - With a diode-connected replica in the PG driver, a net static
+       pull-down on PG above about 3 uA runs VOUT up to VIN at no load.
+       Mismatch of 125 uA rest currents exceeds it in about 46% of samples.
+     - No net static pull-down on PG above (I_min + I_div) Wd/WMP at any
+       corner or sample.
+     - LDO half at no load, ss_cold and ff_hot, 40 mismatch samples,
+       printing VOUT and the driver current
+     - Not yet. It comes with the PG driver and the transient path.
+   * - DR21
+     - major
+     - Iin 17 mA, 15 mA of load. A1, the minimum sink, MC and the driver
+       diode take 820 uA before A2 and the bias, over the 0.8 mA budget.
+     - Budget MC, the driver and the sink as functions of the pass current,
+       and hold the shunt current at Iin 17 mA with 15 mA of load to 1.2 mA
+       or more with a row of the project's own.
+     - quiescent and loadreg at Iin 17 mA, 15 mA of load, ss_cold and
+       ff_hot, printing I(MN)
+     - Not yet. It comes with the regulator benches.
+   * - DR22
+     - major
+     - MF is a diode that carries only MC's current, so Ro is rds2 ||
+       (Rs + 1/gm_MF), and the fitted zero lies at 0.17 to 0.47 of
+       equation 2.1 at light load.
+     - Equation 2.1, omega_n and their sympy tests take Ro = rds2 ||
+       (Rs + 1/gm_MF), or MF gets a fixed bias.
+     - loopgain wzs_error_pct at tt, loads 0 and 1 mA, and the impedance at
+       CS by AC
+     - Not yet. It comes with the sizing engine and loopgain.
+
+"Cases from a second review of the plan" found three more cases by reading
+the plan. Each held for the plan, and the architecture's section
+"Verification" now states its rule. None of the benches they name is built
+yet, so signoff/pending carries each rule beside the rows it bears on.
+
+.. list-table:: Cases from the second review of the plan
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Rule
+     - State
+   * - 1
+     - Only the slope bench trims. At ss_cold, Iin 10 mA and 8 mA of load
+       the nominal code gives Reff of 44.7 Ohm and VIN of 1.411 V, where a
+       trimmed part has 38.2 Ohm and 1.352 V. A pass device far too narrow
+       then passes load_regulation, load_step and pm_ldo.
+     - Every regulator bench runs at the code that the search finds at 27 C
+       for its own corner, netlist and sample, and fails without one.
+     - Not built yet. The pending rows of the regulator's benches carry the
+       rule.
+   * - 2
+     - With damping of the double zero near 0.004 at 300 nF, the LDO loop
+       can cross unity three times, and a measurement of the first or the
+       last crossing alone can report 60 degrees for a loop with 10.
+     - pm_deg is the least margin over all crossings, rising and falling,
+       and a loop that never crosses fails. A test has three crossings with
+       the worst first, then last.
+     - Not built yet. The pending rows of pm_ldo and pm_shunt carry the
+       rule, and the test comes with the crossing finder.
+   * - 3
+     - loadstep fixes only C_L. At ss_cold, Iin 12 mA, C_in 1 nF, a 16 ns
+       lag of the shunt loop while MN gives up 9 mA sags VIN by up to
+       140 mV, below what MP is sized for. At 1 uF the sag is 0.14 mV.
+     - loadstep, the stress bench's load steps and loopgain run at C_in of
+       1 nF and 1 uF.
+     - Not built yet. The pending rows of load_step, thin_oxide_stress and
+       pm_ldo carry the rule.
