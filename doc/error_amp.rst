@@ -138,8 +138,11 @@ set it with ``--at pg_level=...``. The rows never set it.
      - Limit
      - Reason
    * - ea_gain
-     - at least 41 dB
+     - at least 41 dB at VIN 1.8 V
      - PG moves about 0.6 V over the load range, and load regulation allows 10 mV: 0.6 V / (A x 3/4) within 7.5 mV, 75% of the limit
+   * - ea_gain_low_vin
+     - at least 41 dB at VIN 1.4 V
+     - the same bound, in a row of its own so that its listed misses leave ea_gain binding
    * - ea_crossover
      - 39 to 114 MHz
      - 1.3 to 3.8 mS into 5.3 pF (DR7)
@@ -181,11 +184,11 @@ fixed-seed mismatch samples at tt.
      - ss_cold, VIN 1.4 / 1.8
      - ff_hot, VIN 1.4 / 1.8
      - State
-   * - ea_gain (dB)
+   * - ea_gain_low_vin / ea_gain (dB)
      - 42.0 / 51.1
      - 51.8 / 51.9
      - 34.9 / 45.2
-     - missed at ff_hot, VIN 1.4
+     - ea_gain_low_vin missed at ff_hot, ea_gain met
    * - ea_crossover (MHz)
      - 52.4 / 56.9
      - 57.9 / 64.3
@@ -238,8 +241,9 @@ Known limits
 Gain at low VIN and hot corners
    At ff_hot with VIN = 1.4 V and PG at 0.4 V, MCASN's gate at VIN leaves
    its source above PG, so MCASN leaves saturation and the gain falls to
-   34.9 dB. Four changes were simulated on the schematic, the first two with the
-   earlier mirror ratio of 5, and none met the row at every corner. MCASN at 5, 8
+   34.9 dB. ea_gain_low_vin is therefore listed in signoff/pending. Four
+   changes were simulated on the schematic, the first two with the earlier
+   mirror ratio of 5, and none met the row at every corner. MCASN at 5, 8
    and 40 um gave 22.1, 28.5 and 37.1 dB at ff_hot. A gate bias for MCASN
    from a 5 V diode fed from the stack line gave 41.0 dB at ff_hot but
    31.3 dB at ss_cold, where the feed starves. On the present sizes, a
@@ -413,6 +417,69 @@ Thin-oxide stress
    MCASMIRROR and MSTACK2 at ss_cold, 0.09 V inside the limit of 1.95 V.
    Their bulks can move to their sources in wells of their own if the
    regulator's stress bench needs the margin.
+
+Size changes that the rows pass
+-------------------------------
+
+A random draw of twelve size changes on error_amp (one device's W with its
+fingers times 0.25 or 4, or its L times 0.5 or 2, the pair moved together,
+seed 20261221) was run against ``make signoff``. Eight were caught by the
+cell rows and one was refused by the layout generator. Three passed. The
+table gives, for each, the row that you would expect to catch it, or why the
+cell is robust to it.
+
+Unless a line names another run, the figures come from ``signoff run
+signoff/shuntldo_full.toml`` on the extracted netlist, at seven corners, in
+a clone with only that change, on 2026-12-21. Before these runs ea_gain
+covered both ends of VIN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Change
+     - What moved
+     - Row
+   * - MFB and MREF at half length
+     - The offset sigma fell from 2.57 to 2.50 mV (``signoff sim
+       signoff/shuntldo.toml error_amp_offset --schematic --corner tt --at
+       vin=1.8 --samples 300``). The crossover rose 6 to 8%, the noise 5 to
+       6.5% (36.1 to 38.0 uVrms at tt) and the gain 0.4 to 0.8 dB. ea_pm at
+       ff_cold, VIN 1.4 V fell from 60.52 to 60.16 deg.
+     - None. The cell is robust to it, because the lvt mirrors set the
+       offset, not the pair (below).
+   * - MSTACK2 at double length
+     - casp falls by 85 to 120 mV, and MCASP leaves saturation at VIN
+       1.8 V. ea_gain at tt, VIN 1.8 V fell from 51.1 to 46.9 dB, and at
+       ss_hot to 44.5 dB. At VIN 2.1 V and ss_cold the largest thin-oxide
+       voltage rose from 1.860 to 1.945 V (``signoff sim
+       signoff/shuntldo.toml error_amp_stress_op --schematic --corner
+       ss_cold --at vin=2.1``). With ``--samples 300`` added, 87 of 300
+       samples exceed 1.95 V, against none of 300 on the present sizes.
+     - thin_oxide_stress, once the regulator's stress bench exists. At one
+       operating point without mismatch it passes by 5 mV, so the stress
+       bench needs mismatch samples to catch this change.
+   * - MSINK at four times its width
+     - casp falls by up to 0.59 V, and MCASP and MCASMIRROR leave
+       saturation at VIN 1.8 V. ea_gain at VIN 1.8 V fell to 39.8 dB at
+       ff_hot and 40.4 dB at tt_hot. ea_current at ff_hot, VIN 1.8 V rose
+       from 218 to 246 uA. The largest thin-oxide voltage at VIN 2.1 V rose
+       to 2.058 V at ss_cold and 1.971 V at tt (the same command).
+     - ea_gain, at ff_hot and VIN 1.8 V in CI. The draw passed because
+       the pending entry for the misses at VIN 1.4 V covered the whole row.
+       The row is now split into ea_gain at VIN 1.8 V and ea_gain_low_vin at
+       1.4 V, so only the second stays listed. thin_oxide_stress will catch
+       it too.
+
+The offset comes from threshold mismatch only, and the kit's mismatch
+constant of the lvt PMOS is about three times that of nfet_01v8. A
+sensitivity run on the schematic, which moved each device's threshold by
+1 mV and scaled the change by the kit's sigma, gave MMIRROR, MLOAD1 and
+MLOAD2 about 1.2 mV each and MNDIODE 1.0 mV at the input, against 0.53 mV
+for each half of the pair, 8% of the variance. Halving the pair's length
+raises its share to 0.75 mV, but its gm rises by 8% and every mirror share
+referred to the input falls by as much. That run was a one-off script and
+is not kept in the repository.
 
 Probes behind the starting sizes
 --------------------------------

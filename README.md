@@ -41,7 +41,7 @@ The schematic build prints two lines of `tclvareval(): error executing ... can't
 
 | Cell | Guide | State |
 |---|---|---|
-| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain is missed at the hot corners with VIN = 1.4 V |
+| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain_low_vin is missed at the hot corners with VIN = 1.4 V |
 
 The regulator around it is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
