@@ -45,7 +45,7 @@ The schematic build prints two lines of `tclvareval(): error executing ... can't
 
 The regulator around it is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
-A clean clone's `bash .ci/run` took 105 s on this machine's 8 cores (the run of 2026-12-21 for the commit that brought the error amplifier's layout tests). The tests took about 90 s of it, most of that in the bench tests, and `make signoff` about 15 s. The same run under `env -i`, with only PATH and HOME set, took 196 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
+A clean clone's `bash .ci/run` took 25 s on this machine's 8 cores (the run of 2026-12-21 for the commit that split ea_gain by VIN), with pytest uninstalled beforehand so that `make test` installed it. The tests took about 16 s of it and `make signoff` about 6 s. The same run under `env -i`, with only PATH and HOME set, took 24 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
 
 ## Make targets
 
