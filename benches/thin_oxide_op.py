@@ -141,6 +141,13 @@ def report(devices, ports, nets, instance, raw):
     return rows
 
 
+def worst(rows):
+    """Return the largest voltage of all rows."""
+    if not rows:
+        raise StressError("no device to judge")
+    return max(row[2] for row in rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Largest terminal voltage of each 1.8 V device.")
     parser.add_argument("deck", help="the bench deck, for the line that places the cell")
@@ -181,7 +188,7 @@ def main():
     # Print the figures
     for name, _, gap, _ in rows:
         print(f"largest_v_{name.lower()} = {gap:.4f}")
-    print(f"thin_oxide_max_v = {max(row[2] for row in rows):.4f}")
+    print(f"thin_oxide_max_v = {worst(rows):.4f}")
     return 0
 
 

@@ -6,13 +6,11 @@
 # test, and the rows that record their figures, come from
 # tests/cases/error_amp_checks.toml.
 
-import csv
 import math
-import subprocess
-import time
 from pathlib import Path
 
 import pytest
+from signoff_sim import simulate, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -21,7 +19,6 @@ SIGNOFF = "signoff/shuntldo.toml"
 CHECKS = "tests/cases/error_amp_checks.toml"
 NETLIST = ROOT / "build" / "netlist" / "error_amp.spice"
 GATE_FARADS = 5.3e-12
-TIMEOUT = 600
 
 
 @pytest.fixture
@@ -33,36 +30,6 @@ def say(capsys):
             print(f"\n  {message}", end="", flush=True)
 
     return report
-
-
-def simulate(config, bench, corner, at=None):
-    """Run one bench on the schematic and return its run folder and values.csv rows"""
-    command = ["signoff", "sim", config, bench, "--schematic", "--corner", corner]
-    if at:
-        command += ["--at", at]
-    print("running:", " ".join(command), flush=True)
-    started = time.time()
-    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=TIMEOUT)
-    print(result.stdout[-3000:])
-    print(result.stderr[-3000:])
-    assert result.returncode == 0, f"signoff sim exited {result.returncode}"
-
-    # Read the table that this run wrote
-    folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec"
-    values = folder / "values.csv"
-    assert values.is_file(), f"signoff sim wrote no {values}"
-    assert values.stat().st_mtime >= started - 1, f"{values} is older than this run"
-    with values.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return folder, rows
-
-
-def value(rows, row, where):
-    """Return the one figure of ROW at WHERE, such as 'tt vin=1.4'"""
-    found = [line for line in rows if line["row"] == row and line["where"] == where]
-    assert len(found) == 1, f"expected one value of {row} at {where}, found {len(found)}"
-    return float(found[0]["value"])
 
 
 def circuit(path):

@@ -4,7 +4,6 @@
 # run of its bench under `signoff sim --schematic` at tt, compared with the
 # device's own operating-point values.
 
-import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import thin_oxide_op as stress  # noqa: E402
+from signoff_sim import simulate, value  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CHECKS = "tests/cases/error_amp_checks.toml"
@@ -45,6 +45,17 @@ def test_largest_pair_either_order():
         assert gap == pytest.approx(1.0) and pair == ("b", "d")
     assert stress.largest_pair({"d": 0.2, "s": 1.7})[0] == pytest.approx(1.5)
     assert stress.largest_pair({"d": 1.7, "s": 0.2})[0] == pytest.approx(1.5)
+
+
+# Pick the worst device in either order
+def test_worst_device_either_order():
+    print("worst device, both orders")
+    rows = [("XA", "sky130_fd_pr__nfet_01v8", 1.2, ("b", "d")),
+            ("XB", "sky130_fd_pr__nfet_01v8", 1.9, ("b", "g"))]
+    assert stress.worst(rows) == pytest.approx(1.9)
+    assert stress.worst(list(reversed(rows))) == pytest.approx(1.9)
+    with pytest.raises(stress.StressError):
+        stress.worst([])
 
 
 # Map ports to the bench's nets and inner nets to the instance
@@ -105,24 +116,12 @@ def test_needs_signoff_run_folder(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def simulate(bench):
-    """Run one bench of the checks at tt, VIN = 2.1 V, and return its values.csv rows"""
-    command = ["signoff", "sim", CHECKS, bench, "--schematic", "--corner", "tt", "--at", "vin=2.1"]
-    print("running:", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout[-3000:], result.stderr[-3000:])
-    assert result.returncode == 0
-    values = ROOT / "build" / "signoff" / f"error_amp_checks.sim.{bench}" / "spec" / "values.csv"
-    with values.open(newline="") as handle:
-        return list(csv.DictReader(handle))
-
-
 # Compare one device with its own operating point
 def test_input_device_against_device_operating_point():
     print("XMFB largest voltage against |@m[vds] - @m[vbs]|")
-    table = [row for row in simulate("error_amp_stress_op") if row["row"] == "check_thin_oxide_mfb"]
-    device = [row for row in simulate("error_amp_stress_device") if row["row"] == "check_drain_bulk"]
-    assert len(table) == 1 and len(device) == 1
-    print(f"table {table[0]['value']} V, device {device[0]['value']} V")
-    assert float(table[0]["value"]) == pytest.approx(float(device[0]["value"]), abs=1e-3)
+    _, table = simulate(CHECKS, "error_amp_stress_op", "tt", "vin=2.1")
+    _, device = simulate(CHECKS, "error_amp_stress_device", "tt", "vin=2.1")
+    largest = value(table, "check_thin_oxide_mfb", "tt vin=2.1")
+    drain_bulk = value(device, "check_drain_bulk", "tt vin=2.1")
+    print(f"table {largest} V, device {drain_bulk} V")
+    assert largest == pytest.approx(drain_bulk, abs=1e-3)

@@ -1,0 +1,43 @@
+"""signoff sim for the tests"""
+
+# Runs one bench on the schematic with `signoff sim` and reads the rows of
+# spec/values.csv that this run wrote. A failed run, a missing or stale
+# table and a figure found other than once each fail the calling test.
+
+import csv
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TIMEOUT = 600
+
+
+def simulate(config, bench, corner, at=None):
+    """Run one bench on the schematic and return its run folder and values.csv rows"""
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", corner]
+    if at:
+        command += ["--at", at]
+    print("running:", " ".join(command), flush=True)
+    started = time.time()
+    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=TIMEOUT)
+    print(result.stdout[-3000:])
+    print(result.stderr[-3000:])
+    assert result.returncode == 0, f"signoff sim exited {result.returncode}"
+
+    # Read the table that this run wrote
+    folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec"
+    values = folder / "values.csv"
+    assert values.is_file(), f"signoff sim wrote no {values}"
+    assert values.stat().st_mtime >= started - 1, f"{values} is older than this run"
+    with values.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return folder, rows
+
+
+def value(rows, row, where):
+    """Return the one figure of ROW at WHERE, such as 'tt vin=1.4'"""
+    found = [line for line in rows if line["row"] == row and line["where"] == where]
+    assert len(found) == 1, f"expected one value of {row} at {where}, found {len(found)}"
+    return float(found[0]["value"])
