@@ -3,6 +3,10 @@
 XSCHEM ?= xschem
 MAGIC ?= magic
 PYTHON ?= python3
+TCLSH ?= tclsh
+
+# Run as many ngspice processes as there are cores
+JOBS ?= $(shell nproc)
 
 # Find the kit where PDK_ROOT is unset, as this kind of machine keeps it
 PDK_ROOT ?= /opt/pdk
@@ -14,7 +18,7 @@ DEBIAN_PACKAGES = tcl
 # Tools that no package here installs
 TOOLS = $(XSCHEM) $(MAGIC) ngspice netgen klayout signoff
 
-.PHONY: all setup tools debian-packages python-packages schematic layout signoff characterise test clean
+.PHONY: all setup tools debian-packages python-packages tables schematic layout signoff characterise test clean
 
 # Build every view
 all: schematic layout
@@ -50,6 +54,10 @@ python-packages:
 	@echo "setup: Python packages from requirements.txt for $$($(PYTHON) -c 'import sys; print(sys.executable)')"
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
+# Sweep the devices into build/tables
+tables: tools debian-packages
+	$(TCLSH) tcl/build_tables.tcl -jobs $(JOBS)
+
 # Write sizes into the schematic and netlist it
 schematic: tools
 	mkdir -p $(HOME)/.xschem build/netlist
@@ -69,7 +77,7 @@ characterise: schematic layout
 	signoff run signoff/shuntldo_full.toml
 
 # Run the tests
-test: debian-packages python-packages schematic
+test: debian-packages python-packages tables schematic
 	$(PYTHON) -m pytest -q tests
 
 # Remove built files

@@ -1,8 +1,9 @@
 """signoff sim for the tests"""
 
 # Runs one bench on the schematic with `signoff sim` and reads the rows of
-# spec/values.csv that this run wrote. A failed run, a missing or stale
-# table and a figure found other than once each fail the calling test.
+# spec/values.csv that this run wrote, or every figure that one run printed
+# to its log. A failed run, a missing or stale table and a figure found
+# other than once each fail the calling test.
 
 import csv
 import subprocess
@@ -41,3 +42,22 @@ def value(rows, row, where):
     found = [line for line in rows if line["row"] == row and line["where"] == where]
     assert len(found) == 1, f"expected one value of {row} at {where}, found {len(found)}"
     return float(found[0]["value"])
+
+
+def printed(folder, bench, run):
+    """Return every "name = number" figure that one run of a bench printed
+
+    run names the run's folder, such as "tt" for a bench without parameters.
+    """
+    log = folder / bench / run / "run.log"
+    assert log.is_file(), f"signoff sim wrote no {log}"
+    figures = {}
+    for line in log.read_text().splitlines():
+        name, equals, number = line.partition(" = ")
+        if not equals or not name.isidentifier():
+            continue
+        assert name not in figures, f"{log} prints {name} twice"
+        figures[name] = float(number)
+    assert figures, f"{log} prints no figures"
+    return figures
+

@@ -43,6 +43,8 @@ The schematic build prints two lines of `tclvareval(): error executing ... can't
 |---|---|---|
 | error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain_low_vin is missed at the hot corners with VIN = 1.4 V |
 
+The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
+
 The regulator around it is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
 A clean clone's `bash .ci/run` took 25 s on this machine's 8 cores (the run of 2026-12-21 for the commit that split ea_gain by VIN), with pytest uninstalled beforehand so that `make test` installed it. The tests took about 16 s of it and `make signoff` about 6 s. The same run under `env -i`, with only PATH and HOME set, took 24 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
@@ -52,11 +54,12 @@ A clean clone's `bash .ci/run` took 25 s on this machine's 8 cores (the run of 2
 | Target | What it does |
 |---|---|
 | setup | installs the Debian and Python packages and checks the tools and the kit |
+| tables | sweeps the devices with ngspice into build/tables, one process a core |
 | schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
 | layout | draws the layout from the sizes with Magic into build/gds |
 | signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
 | characterise | runs schematic and layout, then signoff on signoff/shuntldo_full.toml at all seven corners |
-| test | installs what the tests use, runs schematic, then the pytest and tcltest suites |
+| test | installs what the tests use, runs tables and schematic, then the pytest and tcltest suites |
 
 ## Using the package
 
