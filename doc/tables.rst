@@ -33,8 +33,9 @@ many at once as the machine has cores, or ``JOBS`` if you set it
 failed run fails the whole step after the others end, with the path of its
 ngspice log.
 
-The whole grid of 54 tables took 46 s on this machine's 8 cores, in the
-``make tables`` run of 2026-12-21 for the commit that adds the tables.
+The whole grid of 54 tables, 320 MB, took 67 s on this machine's 8 cores,
+in the ``make tables`` run of 2026-12-21 for the commit that adds the
+tables.
 
 Inside xschem or Magic, started from the project root so that the package
 loads, you run the same step with
@@ -86,15 +87,15 @@ reads like an NMOS table.
      - VGS (V)
      - VDS (V)
    * - nfet_01v8, pfet_01v8, nfet_01v8_lvt
-     - 0.15, 0.25, 0.5, 0.75, 1, 2, 4
+     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4
      - 0 to 1.8 in 10 mV
      - 0.05 to 1.8 in 50 mV
    * - pfet_01v8_lvt
-     - 0.35, 0.5, 0.75, 1, 2, 4
+     - 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4
      - 0 to 1.8 in 10 mV
      - 0.05 to 1.8 in 50 mV
    * - nfet_g5v0d10v5, pfet_g5v0d10v5
-     - 0.5, 0.75, 1, 1.5, 2, 4
+     - 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4
      - 0 to 5 in 25 mV
      - 0.05 to 2.5 in 50 mV
 
@@ -180,6 +181,23 @@ out, so the table reads a little high. In that run the largest difference
 was 2.7% on gm and gds of pfet_g5v0d10v5 at ff_hot, at VDS = 0.2 V where the
 device is in triode, and the 1.8 V devices stayed within 1.4%. The tests
 hold these within 3%.
+
+Between grid points, a second deck, ``tests/cases/device_between.spice``,
+puts each device at a point whose L, VDS and VGS all lie between grid
+points, and the tests hold ID, gm and Cgg of the look-up within 5% of the
+device at tt, by VGS and by gm/ID. In the same run the look-up by VGS stayed
+within 3.7% on ID and gm and 0.3% on Cgg for all six devices. Two cases miss
+and stay listed in the tests:
+
+- nfet_01v8 at L = 0.2 um, between 0.18 and 0.25 um where the kit's model
+  changes bins, read ID 15.7% low by VGS and 5.6% low by gm/ID.
+- pfet_01v8 keeps gm/ID near 17.5 1/V from VGS = 0.86 V to 0.96 V at tt and
+  27 C. Over that plateau a look-up by gm/ID hardly fixes VGS, and at
+  L = 1.25 um it read ID 14% high. Look up such a device by VGS.
+
+gds is printed but not held. Between lengths it can read well off, 15% high
+for nfet_01v8 at L = 0.6 um in that run, because gds changes across the
+kit's bins. Where gain matters, choose a length on the grid.
 
 Every row of every table keeps gm/ID below q/kT at its temperature, which a
 test checks over every row. In the same run the greatest gm/ID of a table

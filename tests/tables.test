@@ -259,7 +259,7 @@ test tables-build-5 {the deck holds one instance per length} -body {
     list [regexp -all -line {^xl\d+ d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 } $deck] \
         [regexp -line {^\.lib /nowhere/sky130.lib.spice ss$} $deck] \
         [regexp -line {^\.temp -40$} $deck]
-} -result {6 1 1}
+} -result {8 1 1}
 
 test tables-build-6 {a gate sweep of 10 mV steps to 1.8 V has 181 points} -body {
     set points [denimslope::tables::points {0 1.8 0.01}]

@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
 CASES = ROOT / "tests" / "cases"
 CHECKS = "tests/cases/device_checks.toml"
-DECK = CASES / "device_points.spice"
+ON_GRID = CASES / "device_points.spice"
+BETWEEN = CASES / "device_between.spice"
 TIMEOUT = 600
 
 DEVICES = ["nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8",
@@ -80,23 +81,36 @@ def run_tcl(script):
     return result.stdout
 
 
-def deck_points():
-    """Read each device's bias from the comments of the device deck"""
-    pattern = re.compile(r"^\* (\w+) at L = ([\d.]+) um, \|VDS\| = ([\d.]+) V, \|VGS\| = ([\d.]+) V$")
+def deck_points(deck):
+    """Read each device's model and bias from the sources and instances of a deck
+
+    Returns a dict from the name of each instance, without its x, to its
+    model and its L, |VDS| and |VGS|.
+    """
+    text = deck.read_text()
     points = {}
-    for line in DECK.read_text().splitlines():
-        match = pattern.match(line)
-        if match:
-            points[match.group(1)] = tuple(float(value) for value in match.groups()[1:])
-    assert sorted(points) == sorted(DEVICES), f"the deck has points of {sorted(points)}"
+    for name, model, length in re.findall(
+            r"^x(\w+) d_\1 g_\1 0 0 sky130_fd_pr__(\w+) L=(\S+) W=5 nf=1 ", text, re.M):
+        gate = re.search(rf"^Vg_{name} g_{name} 0 dc (\S+) ac 1$", text, re.M)
+        drain = re.search(rf"^Vd_{name} d_{name} 0 (\S+)$", text, re.M)
+        assert gate and drain, f"{deck} has no gate or drain source of {name}"
+        points[name] = (model, float(length), abs(float(drain.group(1))), abs(float(gate.group(1))))
+    assert points, f"{deck} has no devices"
     return points
 
 
 @functools.lru_cache(maxsize=None)
-def corner_figures(corner):
-    """Run the device deck once at a corner and return its printed figures"""
-    folder, _ = simulate(CHECKS, "device_points", corner)
-    return printed(folder, "device_points", corner)
+def corner_figures(bench, corner):
+    """Run a device deck once at a corner and return its printed figures"""
+    folder, _ = simulate(CHECKS, bench, corner)
+    return printed(folder, bench, corner)
+
+
+def device_figures(result):
+    """Return ID, gm, gds, Cgg and Cgd of one 5 um finger from a look-up"""
+    current = result["id_w"] * WIDTH
+    return {"id": current, "gm": result["gm_id"] * current, "gds": result["gds_id"] * current,
+            "cgg": result["cgg_w"] * WIDTH, "cgd": result["cgd_w"] * WIDTH}
 
 
 def lookups(requests):
@@ -160,18 +174,16 @@ def test_grid_covers_lengths_and_rating(device, least, rating):
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_tables_match_separate_operating_points(corner):
     process, temperature = CORNERS[corner]
-    figures = corner_figures(corner)
-    points = deck_points()
-    results = lookups([(device, process, temperature, "-vgs", gate, length, drain)
-                       for device, (length, drain, gate) in points.items()])
-    for device, result in zip(points, results):
-        current = result["id_w"] * WIDTH
-        table = {"id": current, "gm": result["gm_id"] * current, "gds": result["gds_id"] * current,
-                 "cgg": result["cgg_w"] * WIDTH, "cgd": result["cgd_w"] * WIDTH}
-        for name, value in table.items():
-            separate = figures[f"{device}_{name}"]
-            print(f"{corner} {device} {name}: table {value:.5g}, operating point {separate:.5g}")
-            assert value == pytest.approx(separate, rel=0.01), f"{device} {name} at {corner}"
+    figures = corner_figures("device_points", corner)
+    points = deck_points(ON_GRID)
+    assert sorted(model for model, *_ in points.values()) == sorted(DEVICES)
+    results = lookups([(model, process, temperature, "-vgs", gate, length, drain)
+                       for model, length, drain, gate in points.values()])
+    for name, result in zip(points, results):
+        for figure, value in device_figures(result).items():
+            separate = figures[f"{name}_{figure}"]
+            print(f"{corner} {name} {figure}: table {value:.5g}, operating point {separate:.5g}")
+            assert value == pytest.approx(separate, rel=0.01), f"{name} {figure} at {corner}"
 
 
 # Compare the table with the terminal values of an ac run
@@ -183,30 +195,72 @@ def test_tables_match_separate_operating_points(corner):
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_tables_near_terminal_small_signal(corner):
     process, temperature = CORNERS[corner]
-    figures = corner_figures(corner)
-    points = deck_points()
-    results = lookups([(device, process, temperature, "-vgs", gate, length, drain)
-                       for device, (length, drain, gate) in points.items()])
-    for device, result in zip(points, results):
-        current = result["id_w"] * WIDTH
-        table = {"gm_ac": result["gm_id"] * current, "gds_ac": result["gds_id"] * current,
-                 "cgg_ac": result["cgg_w"] * WIDTH, "cgd_ac": result["cgd_w"] * WIDTH}
-        for name, value in table.items():
-            terminal = figures[f"{device}_{name}"]
-            print(f"{corner} {device} {name}: table {value:.5g}, ac {terminal:.5g},"
+    figures = corner_figures("device_points", corner)
+    points = deck_points(ON_GRID)
+    results = lookups([(model, process, temperature, "-vgs", gate, length, drain)
+                       for model, length, drain, gate in points.values()])
+    for name, result in zip(points, results):
+        for figure, value in device_figures(result).items():
+            if figure == "id":
+                continue
+            terminal = figures[f"{name}_{figure}_ac"]
+            print(f"{corner} {name} {figure}: table {value:.5g}, ac {terminal:.5g},"
                   f" {100 * (value / terminal - 1):+.2f}%")
-            assert value == pytest.approx(terminal, rel=0.03), f"{device} {name} at {corner}"
+            assert value == pytest.approx(terminal, rel=0.03), f"{name} {figure} at {corner}"
+
+
+# Interpolate between grid points in L, VDS and VGS at once
+#
+# A look-up between grid points must hold ID, gm and Cgg within 5% of the
+# device at tt, by gate voltage and by gm/ID. gds and Cgd are printed but
+# held to nothing. The two devices below miss, and stay listed until the
+# tables or the look-up change.
+BETWEEN_MISSES = {
+    "nfet_01v8_short": "between the lengths 0.18 and 0.25 um, where the kit's model changes bins,"
+                       " ID reads about 15% low by VGS and 6% low by gm/ID",
+    "pfet_01v8": "gm/ID stays near 17.5 1/V from VGS 0.86 to 0.96 V, so a look-up by gm/ID"
+                 " there reads ID 14% high between the lengths 1 and 1.5 um",
+}
+
+
+def between_cases():
+    """Return a test parameter for each device of the between deck"""
+    cases = []
+    for name in deck_points(BETWEEN):
+        marks = [pytest.mark.xfail(strict=True, reason=BETWEEN_MISSES[name])] if name in BETWEEN_MISSES else []
+        cases.append(pytest.param(name, marks=marks))
+    return cases
+
+
+@pytest.mark.parametrize("name", between_cases())
+def test_tables_between_grid_points(name):
+    figures = corner_figures("device_between", "tt")
+    model, length, drain, gate = deck_points(BETWEEN)[name]
+    gmid = figures[f"{name}_gm"] / figures[f"{name}_id"]
+    by_gate, by_gmid = lookups([(model, "tt", 27, "-vgs", gate, length, drain),
+                                (model, "tt", 27, "-gmid", gmid, length, drain)])
+    print(f"{name}: {model} at L {length} um, VDS {drain} V, VGS {gate} V, gm/ID {gmid:.3f} 1/V")
+    misses = []
+    for way, result in [("by VGS", by_gate), ("by gm/ID", by_gmid)]:
+        for figure, value in device_figures(result).items():
+            device = figures[f"{name}_{figure}"]
+            error = value / device - 1
+            print(f"  {way} {figure}: table {value:.5g}, device {device:.5g}, {100 * error:+.2f}%")
+            if figure in ("id", "gm", "cgg") and abs(error) > 0.05:
+                misses.append(f"{way} {figure} {100 * error:+.1f}%")
+    print(f"  by gm/ID VGS: table {by_gmid['vgs']:.4f} V, device {gate} V")
+    assert not misses, f"{name} is off by more than 5%: {', '.join(misses)}"
 
 
 # Read the gate voltage back from gm/ID
 def test_gmid_lookup_returns_gate_voltage():
-    points = deck_points()
-    forward = lookups([(device, "tt", 27, "-vgs", gate, length, drain)
-                       for device, (length, drain, gate) in points.items()])
-    backward = lookups([(device, "tt", 27, "-gmid", result["gm_id"], length, drain)
-                        for (device, (length, drain, gate)), result in zip(points.items(), forward)])
-    for (device, (length, drain, gate)), result in zip(points.items(), backward):
-        print(f"{device}: VGS {gate} V gives gm/ID and back {result['vgs']:.5f} V")
+    points = deck_points(ON_GRID)
+    forward = lookups([(model, "tt", 27, "-vgs", gate, length, drain)
+                       for model, length, drain, gate in points.values()])
+    backward = lookups([(model, "tt", 27, "-gmid", result["gm_id"], length, drain)
+                        for (model, length, drain, gate), result in zip(points.values(), forward)])
+    for (name, (model, length, drain, gate)), result in zip(points.items(), backward):
+        print(f"{name}: VGS {gate} V gives gm/ID and back {result['vgs']:.5f} V")
         assert result["vgs"] == pytest.approx(gate, abs=1e-4)
 
 

@@ -14,32 +14,32 @@ namespace eval denimslope::tables {
     variable devices {
         nfet_01v8 {
             model sky130_fd_pr__nfet_01v8 polarity n
-            lengths {0.15 0.25 0.5 0.75 1 2 4}
+            lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         pfet_01v8 {
             model sky130_fd_pr__pfet_01v8 polarity p
-            lengths {0.15 0.25 0.5 0.75 1 2 4}
+            lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         nfet_01v8_lvt {
             model sky130_fd_pr__nfet_01v8_lvt polarity n
-            lengths {0.15 0.25 0.5 0.75 1 2 4}
+            lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         pfet_01v8_lvt {
             model sky130_fd_pr__pfet_01v8_lvt polarity p
-            lengths {0.35 0.5 0.75 1 2 4}
+            lengths {0.35 0.5 0.75 1 1.5 2 3 4}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         nfet_g5v0d10v5 {
             model sky130_fd_pr__nfet_g5v0d10v5 polarity n
-            lengths {0.5 0.75 1 1.5 2 4}
+            lengths {0.5 0.6 0.75 1 1.5 2 3 4}
             vgs {0 5 0.025} vds {0.05 2.5 0.05}
         }
         pfet_g5v0d10v5 {
             model sky130_fd_pr__pfet_g5v0d10v5 polarity p
-            lengths {0.5 0.75 1 1.5 2 4}
+            lengths {0.5 0.6 0.75 1 1.5 2 3 4}
             vgs {0 5 0.025} vds {0.05 2.5 0.05}
         }
     }

@@ -1,10 +1,15 @@
 # Device table checks
 
-# The table tests run this deck with `signoff sim ... --schematic` at the
-# three corners of CI and compare its figures with the device tables. No
-# row reads it, so it gates nothing by itself.
+# The table tests run these decks with `signoff sim ... --schematic` and
+# compare their figures with the device tables, device_points at the three
+# corners of CI on the tables' grid and device_between at tt between grid
+# points. No row reads them, so they gate nothing by themselves.
 include = ["signoff/shuntldo.limits.toml", "signoff/shuntldo_cells.toml"]
 
 [[bench]]
 name = "device_points"
 deck = "tests/cases/device_points.spice"
+
+[[bench]]
+name = "device_between"
+deck = "tests/cases/device_between.spice"
