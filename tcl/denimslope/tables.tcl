@@ -232,6 +232,7 @@ proc denimslope::tables::build {args} {
     set running [dict create]
     set finished {}
     set failures {}
+    set done 0
     set started [now]
     puts "tables: $total tables of kit [dict get $options -kit] into $folder with $jobs workers"
     while {[llength $queue] || [dict size $running]} {
@@ -251,7 +252,7 @@ proc denimslope::tables::build {args} {
         # Wait for a run to end
         vwait [namespace current]::wake
         foreach {job failed message seconds} $finished {
-            set done [expr {$total - [llength $queue] - [dict size $running]}]
+            incr done
             if {$failed} {
                 lappend failures "[join $job { }]: $message"
                 puts "tables: [join $job { }] failed after $seconds s ($done of $total): $message"

@@ -31,7 +31,7 @@ You run the tests with
 
     make test
 
-which runs `python3 -m pytest -q tests`. That one run covers the pytest tests and the tcltest suite.
+which builds the device tables and the netlists, then runs `python3 -m pytest -q tests`. That one run covers the pytest tests and the tcltest suite.
 
 Each command does its own set-up. Both check that xschem, Magic, ngspice, netgen, KLayout, signoff and the kit are there, since no package installs them, and create the .xschem folder that xschem's batch mode needs in your HOME. `make test` also installs Debian's tcl where tclsh is missing and the Python packages of requirements.txt into the python3 that it runs. `make setup` does all of the set-up alone.
 
@@ -43,11 +43,11 @@ The schematic build prints two lines of `tclvareval(): error executing ... can't
 |---|---|---|
 | error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain_low_vin is missed at the hot corners with VIN = 1.4 V |
 
-The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
-
 The regulator around it is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
-A clean clone's `bash .ci/run` took 25 s on this machine's 8 cores (the run of 2026-12-21 for the commit that split ea_gain by VIN), with pytest uninstalled beforehand so that `make test` installed it. The tests took about 16 s of it and `make signoff` about 6 s. The same run under `env -i`, with only PATH and HOME set, took 24 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
+The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
+
+A clean clone's `bash .ci/run` took 145 s on this machine's 8 cores (the run of 2026-12-21 for the commit that added the tables' denser lengths). `make tables` took 64 s of it, the tests about 74 s and `make signoff` about 6 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
 
 ## Make targets
 
