@@ -195,6 +195,10 @@ and stay listed in the tests:
   27 C. Over that plateau a look-up by gm/ID hardly fixes VGS, and at
   L = 1.25 um it read ID 14% high. Look up such a device by VGS.
 
+Near the peak of a curve gm/ID hardly changes with VGS, so there too a
+look-up by gm/ID fixes VGS poorly and ID can read far off. Keep look-ups by
+gm/ID well below the greatest gm/ID of the device, or look up by VGS.
+
 gds is printed but not held. Between lengths it can read well off, 15% high
 for nfet_01v8 at L = 0.6 um in that run, because gds changes across the
 kit's bins. Where gain matters, choose a length on the grid.

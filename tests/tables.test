@@ -172,13 +172,13 @@ test tables-garbled-1 {a field that is no number fails} -body {
     ::tablestest::lookup [::tablestest::changed {"\t15\t0.1\t" "\t1S\t0.1\t"}] -l 1 -vds 0.5 -vgs 0.5
 } -cleanup {
     ::tablestest::clean
-} -returnCodes error -match glob -result {table * line 14 has "1S", not a finite number}
+} -returnCodes error -match glob -result {table * line 15 has "1S", not a finite number}
 
 test tables-garbled-2 {a row with a field missing fails} -body {
     ::tablestest::lookup [::tablestest::changed {"\t15\t0.1\t" "\t15\t"}] -l 1 -vds 0.5 -vgs 0.5
 } -cleanup {
     ::tablestest::clean
-} -returnCodes error -match glob -result {table * line 14 has 7 fields, not 8}
+} -returnCodes error -match glob -result {table * line 15 has 7 fields, not 8}
 
 test tables-garbled-3 {a row of the grid given twice fails} -body {
     ::tablestest::lookup [::tablestest::changed {"1\t0.5\t0.6\t" "1\t0.5\t0.5\t"}] -l 1 -vds 0.5 -vgs 0.5
