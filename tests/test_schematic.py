@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from package_tcl import run_tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -50,28 +51,6 @@ def run_build(project, home):
     print(result.stdout)
     print(result.stderr)
     print("exit code", result.returncode)
-    return result
-
-
-def run_tcl(script):
-    """Run a Tcl script in tclsh with the package loaded"""
-    # Exit non-zero on an error, which tclsh reading stdin would not do
-    text = (
-        "if {[catch {\n"
-        "lappend auto_path tcl\n"
-        "package require denimslope\n"
-        + script +
-        "} message]} {\n"
-        "    puts stderr $message\n"
-        "    exit 1\n"
-        "}\n"
-    )
-    result = subprocess.run(
-        ["tclsh"], cwd=ROOT, input=text, capture_output=True, text=True,
-        timeout=TIMEOUT,
-    )
-    print(result.stdout)
-    print(result.stderr)
     return result
 
 

@@ -13,6 +13,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from package_tcl import run_tcl
 from signoff_sim import printed, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,15 +69,9 @@ def read_table(path):
     return header, rows
 
 
-def run_tcl(script):
-    """Run a Tcl script in tclsh with the package loaded and return its output"""
-    text = ("lappend auto_path tcl\npackage require denimslope\n"
-            f"if {{[catch {{\n{script}\n}} message]}} {{\n"
-            "    puts stderr $message\n    exit 1\n}\n")
-    result = subprocess.run(["tclsh"], cwd=ROOT, input=text, capture_output=True,
-                            text=True, timeout=TIMEOUT)
-    print(result.stdout[-3000:])
-    print(result.stderr[-3000:])
+def tcl_output(script):
+    """Run a Tcl script with the package loaded and return its output, failing on an error"""
+    result = run_tcl(script)
     assert result.returncode == 0, result.stderr
     return result.stdout
 
@@ -120,7 +115,7 @@ def lookups(requests):
         lines.append(f"puts [denimslope::tables::lookup {device} {process} {temperature}"
                      f" -l {length} -vds {drain} {option} {target}]")
     results = []
-    for line in run_tcl("\n".join(lines)).strip().splitlines():
+    for line in tcl_output("\n".join(lines)).strip().splitlines():
         words = line.split()
         results.append({words[index]: float(words[index + 1]) for index in range(0, len(words), 2)})
     assert len(results) == len(requests)

@@ -416,7 +416,6 @@ proc denimslope::tables::signed {sign value} {
 proc denimslope::tables::convert {name corner temperature kitname sweep target} {
     variable width
     variable values
-    variable columns
     set entry [device $name]
     set model [dict get $entry model]
     set lengths [dict get $entry lengths]
