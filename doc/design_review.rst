@@ -16,8 +16,11 @@ error_amp). A1 is an xschem schematic with a Magic layout that
 layout/error_amp.tcl builds. Its benches measure DC gain, crossover and phase
 margin driving 5.3 pF in unity feedback, input-referred noise from 100 Hz to
 100 kHz, input offset over 40 fixed-seed mismatch samples, the PG low level at
-ss, -40 C, VIN = 1.36 V, and supply current. ``signoff run
-signoff/shuntldo.toml`` judges them after extraction at tt, ss_cold and ff_hot.
+ss, -40 C, VIN = 1.36 V, and supply current. Three benches of the same cell
+close A1 around the pass device, the divider and the slow-rolloff network
+with VIN held by a source (the LDO half), and measure its loop gain, load
+regulation and load step. ``signoff run signoff/shuntldo.toml`` judges them
+all after extraction at tt, ss_cold and ff_hot.
 CI (.ci/run) prints its run time and core count.
 
 Every other test or run comes with a later part, which the State column names.
@@ -185,9 +188,11 @@ replace the LDO parts of DR7 and DR8.
        integrates 1/A1 along PG's path at the trimmed ss_cold line.
      - LDO half at ss_cold, VIN 1.352 V, loads 0 to 8 mA, printing PG, and
        loadreg at the same point
-     - A1's stretch row ea_gain_at_pass_level shows the gain where a replica
-       of MP sets PG (24.3 dB at ss_cold, VIN 1.4 V). The LDO half and
-       loadreg are not built yet.
+     - Confirmed by ldo_loadreg of the LDO half (row
+       ldo_half_load_regulation): 28.1 mV after extraction at ss_cold,
+       1.352 V, PG 0.094 V at 8 mA, and 17.2 to 18.3 mV at ff_hot, where A1
+       cannot turn MP below the divider's current. Pending. The regulator's
+       loadreg comes with the regulator benches. The guide "LDO loop study" has the figures.
    * - DR13
      - critical
      - With PG as A1's high-impedance node the loop has two low poles, and
@@ -197,7 +202,9 @@ replace the LDO parts of DR7 and DR8.
        whose gain does not follow gm1, and a minimum current through MP.
      - LDO loop bench at C_L 100 pF and 300 nF, loads 0, 1, 8 and 15 mA, at
        ss_cold and ff_hot
-     - Not yet. It comes with the LDO half benches.
+     - Confirmed by ldo_loop (row ldo_half_pm) at tt, ss_cold and ff_hot
+       after extraction: 27.4 degrees at worst, at 100 pF and no load, where
+       Cs and Rs barely move it. Pending. The guide "LDO loop study" has the figures.
    * - DR14
      - critical
      - ff, 125 C, C_L 100 pF, Iin 12 mA, 1 to 10 mA in 100 ns. Designs with
@@ -205,8 +212,10 @@ replace the LDO parts of DR7 and DR8.
      - Crossover of 30 MHz or more at 1 mA of load with 45 degrees there.
        A1's gm into PG holds at ff_hot.
      - loadstep at ff_hot, 100 pF, Iin 12 mA, at C_in of 1 nF and 1 uF
-     - A1's ea_crossover row holds 39 to 114 MHz into 5.3 pF. loadstep is
-       not built yet.
+     - ldo_loop and ldo_step of the LDO half (row ldo_half_load_step)
+       confirm it at ff_hot: 19.0 and 21.0 MHz at 1 mA and 100 pF. The step
+       misses by 288 to 303 mV at every corner. Pending. The regulator's
+       loadstep comes with the regulator benches.
    * - DR15
      - major
      - At 100 pF the FB pole 1/((Cs + C_A1) Rx) falls within a factor of two
@@ -214,7 +223,10 @@ replace the LDO parts of DR7 and DR8.
      - The engine's loop model and its sympy test include the FB pole and
        the CS node. The study weighs injecting at a low-impedance node of A1.
      - loopgain at 100 pF, and an AC fit with a pole term
-     - Not yet. It comes with the sizing engine and loopgain.
+     - ldo_loop confirms it: at tt, 100 pF, 1 mA the FB pole sits at
+       2.68 MHz, 2.9 times below the zeros, from a fit made outside the
+       repository. The engine's model and the AC fit come with the sizing
+       engine and loopgain.
    * - DR16
      - major
      - At 300 nF the zeros' damping is near 0.004. A sweep of 100 points a
@@ -225,7 +237,9 @@ replace the LDO parts of DR7 and DR8.
        phase.
      - A synthetic loop with damping 0.004 and a notch to 0.5, and a notch
        the coarse sweep misses
-     - Not yet. It comes with the crossing finder of the LDO half benches.
+     - Covered by tests/test_crossings.py, and used by ldo_loop. The least
+       damping found on the LDO half is 0.008, and the coarse sweep showed
+       every crossing there. The guide "LDO loop study" has the figures.
    * - DR17
      - critical
      - No passive setting of the LDO half holds both the 100 pF step and the

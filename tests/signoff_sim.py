@@ -14,18 +14,26 @@ ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT = 600
 
 
-def simulate(config, bench, corner, at=None):
-    """Run one bench on the schematic and return its run folder and values.csv rows"""
+def simulate(config, bench, corner, at=None, missed=False):
+    """Run one bench on the schematic and return its run folder and values.csv rows
+
+    at is one --at setting such as "vin=1.4,1.8", or a list of them. With
+    missed, a run whose only fault is a row that the design misses passes,
+    as a bench test of a row on signoff/pending needs.
+    """
     command = ["signoff", "sim", config, bench, "--schematic", "--corner", corner]
-    if at:
-        command += ["--at", at]
+    for setting in [at] if isinstance(at, str) else at or []:
+        command += ["--at", setting]
     print("running:", " ".join(command), flush=True)
     started = time.time()
     result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=TIMEOUT)
     print(result.stdout[-3000:])
     print(result.stderr[-3000:])
-    assert result.returncode == 0, f"signoff sim exited {result.returncode}"
+    lines = result.stdout.splitlines()
+    missed_only = result.returncode == 1 and any(", missed" in line for line in lines) and not any(
+        "exited with" in line or "ngspice:" in line for line in lines)
+    assert result.returncode == 0 or missed and missed_only, f"signoff sim exited {result.returncode}"
 
     # Read the table that this run wrote
     folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec"

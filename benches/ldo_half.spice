@@ -1,0 +1,33 @@
+* LDO half around the error amplifier
+
+* The pass device, the divider and the slow-rolloff network around
+* error_amp, all kit devices. A deck places xdut and joins FB to the
+* divider node "divided", directly or through a probe. Section "The
+* network" of the guide "LDO loop study" derives Rs and Cs from equation
+* 2.1 at the middle of the C_L range.
+
+* Network sizes: Rs of 1 kOhm and Cs of 1.83 pF at tt
+.param rs_length = 3.08
+.param cs_side = 30.1
+
+* Pass device, 150 fingers of 50 um
+* m multiplies the kit's own device, which ngspice keeps.
+XMP vout pg vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1 m=150
+
+* Divider of four equal 30k units, one over three
+* Equal units see equal voltages, so the poly's voltage coefficient leaves
+* the ratio at 1:3.
+XR1 vout divided 0 sky130_fd_pr__res_high_po_0p35 L=29.1
+XR2 divided lower1 0 sky130_fd_pr__res_high_po_0p35 L=29.1
+XR3 lower1 lower2 0 sky130_fd_pr__res_high_po_0p35 L=29.1
+XR4 lower2 0 0 sky130_fd_pr__res_high_po_0p35 L=29.1
+
+* Replica of one finger of the pass device into Rs
+XMC cs pg vin vin sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=1
+XRS cs cs_bottom 0 sky130_fd_pr__res_high_po_1p41 L={rs_length}
+
+* Diode follower that holds the bottom of Rs
+XMF 0 0 cs_bottom cs_bottom sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1
+
+* Coupling capacitor into the divider node
+XCS cs divided sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side}

@@ -1,0 +1,236 @@
+"""LDO half loop gain"""
+
+# The command of bench ldo_loop. signoff runs it once for each corner, VIN
+# and sample, in the run folder $SIGNOFF_DIR. It places error_amp from
+# $SIGNOFF_NETLIST into the LDO half of benches/ldo_half.spice, breaks the
+# loop at FB with a Tian probe, and finds every unity-gain crossing at each
+# C_L and load of that VIN with the finder of benches/crossings.py. Each
+# round of refinement is one ngspice run over every point that still needs
+# points. It prints pm_deg, the least margin over all crossings, and
+# crossover_mhz, the highest crossing, for every point. A failed ngspice
+# run or an undecided loop exits non-zero, which voids the run.
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from crossings import Band, Finder, LoopError, read_wrdata, tian
+
+ROOT = Path(__file__).resolve().parent.parent
+HALF = ROOT / "benches" / "ldo_half.spice"
+
+# Points of the sweep
+CAPACITORS = ["100p", "1n", "10n", "100n", "300n"]
+COARSE = [Band(1.0, 1e9, 100, "dec")]
+
+# Load range min(15 mA, Iin - 2 mA)
+# VIN below 1.5 V is the low end of the trimmed line, Iin 10 mA.
+LOW_END_VIN = 1.5
+LOADS_LOW_END = ["0", "1m", "8m"]
+LOADS_HIGH_END = ["0", "1m", "15m"]
+
+# Divider of ldo_half.spice, for the expected double zero
+FEEDBACK = 0.75
+DIVIDER_PARALLEL = 22.5e3
+
+# Dense band around the expected double zero
+DENSE_SPAN = 4.0
+DENSE_POINTS = 1000
+
+# ngspice log lines that void a run
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"is not a valid|undefined parameter|unable to open", re.I)
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+OPERATING_POINT = {
+    "gm_pass": "@m.xmp.msky130_fd_pr__pfet_g5v0d10v5[gm]",
+    "gds_pass": "@m.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds]",
+    "cgg_pass": "@m.xmp.msky130_fd_pr__pfet_g5v0d10v5[cgg]",
+    "gm_replica": "@m.xmc.msky130_fd_pr__pfet_g5v0d10v5[gm]",
+    "gds_replica": "@m.xmc.msky130_fd_pr__pfet_g5v0d10v5[gds]",
+    "id_replica": "@m.xmc.msky130_fd_pr__pfet_g5v0d10v5[id]",
+    "gm_follower": "@m.xmf.msky130_fd_pr__pfet_01v8_lvt[gm]",
+    "cs_farad": "@c.xcs.c1[capacitance]",
+    "rs_volt": "v(cs)-v(cs_bottom)",
+    "pg_volt": "v(pg)",
+    "vout_volt": "v(vout)",
+}
+
+
+class BenchError(RuntimeError):
+    """A run that gives no figure"""
+
+
+# Read a SPICE number
+def spice_number(text):
+    """Return the value of a SPICE number such as 100p or 1.5meg"""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+# Points of one run
+def points(environment):
+    """Return the (C_L, load) pairs of the run, as SPICE numbers
+
+    SIGNOFF_VIN chooses the load range. SIGNOFF_CL and SIGNOFF_LOAD, which a
+    row's at or `signoff sim --at` may set, narrow the sweep to one value.
+    """
+    if "SIGNOFF_VIN" not in environment:
+        raise BenchError("SIGNOFF_VIN is not set: the bench needs a row with at = {vin = [...]}")
+    vin = spice_number(environment["SIGNOFF_VIN"])
+    loads = LOADS_LOW_END if vin < LOW_END_VIN else LOADS_HIGH_END
+    capacitors = [environment["SIGNOFF_CL"]] if "SIGNOFF_CL" in environment else CAPACITORS
+    loads = [environment["SIGNOFF_LOAD"]] if "SIGNOFF_LOAD" in environment else loads
+    for value in (*capacitors, *loads):
+        spice_number(value)
+    return [(capacitor, load) for capacitor in capacitors for load in loads]
+
+
+# Expected double zero
+def double_zero_hz(values, capacitor):
+    """Return omega_n / 2 pi = sqrt(beta gm1 / (K C_L)) / 2 pi, K = gm2 Ro Cs Rx"""
+    resistor = abs(values["rs_volt"] / values["id_replica"])
+    output = 1 / (values["gds_replica"] + 1 / (resistor + 1 / values["gm_follower"]))
+    constant = values["gm_replica"] * output * values["cs_farad"] * DIVIDER_PARALLEL
+    return math.sqrt(FEEDBACK * values["gm_pass"] / (constant * spice_number(capacitor))) / (2 * math.pi)
+
+
+# Write one round's deck
+def deck(round_number, work, header, netlist):
+    """Return the deck that sweeps every band of every point in work"""
+    lines = [
+        f"ldo_loop round {round_number}",
+        f'.include "{HALF}"',
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "Vvin vin 0 {vin}",
+        "Vref vref 0 0.9",
+        "Ibias vin ibias 5u",
+        "xdut vin 0 vref fb pg ibias error_amp",
+        "",
+        "* Tian probe between the divider and FB",
+        "Vprobe fb divided dc 0 ac 0",
+        "Iprobe 0 divided dc 0 ac 0",
+        "",
+        "Cload vout 0 100p",
+        "Iload vout 0 dc 0",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (capacitor, load), bands, first in work:
+        lines += [f"alter cload = {capacitor}", f"alter iload dc = {load}"]
+        if first:
+            lines += ["op"]
+            for name, expression in OPERATING_POINT.items():
+                lines += [f"let {name} = {expression}", f'echo "point {index} {name} $&{name}"']
+        for number, band in enumerate(bands):
+            stem = f"round{round_number}_point{index}_band{number}"
+            for source, other, run in (("vprobe", "iprobe", "voltage"), ("iprobe", "vprobe", "current")):
+                lines += [f"alter {source} acmag=1", f"alter {other} acmag=0", band.command(),
+                          f"wrdata {stem}_{run}.txt v(fb) v(divided) i(vprobe)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Run ngspice on one round
+def simulate(folder, round_number, work, header, netlist):
+    """Run one round and return {point index: operating-point values}"""
+    deck_path = folder / f"round{round_number}.sp"
+    log_path = folder / f"round{round_number}.log"
+    messages_path = folder / f"round{round_number}.messages"
+    deck_path.write_text(deck(round_number, work, header, netlist))
+    for old in folder.glob(f"round{round_number}_point*_band*.txt"):
+        old.unlink()
+
+    # Keep ngspice's messages apart, since they land inside printed lines
+    with log_path.open("w") as log, messages_path.open("w") as messages:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=messages, stdin=subprocess.DEVNULL)
+    text = log_path.read_text(errors="replace")
+    lines = text.splitlines() + messages_path.read_text(errors="replace").splitlines()
+    failed = [line.strip() for line in lines if FAILED.search(line)]
+    if done.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {done.returncode}"
+        raise BenchError(f"ngspice failed in round {round_number}: {reason}; see {log_path}")
+
+    # Read the operating-point lines
+    values = {}
+    for index, name, number in re.findall(r"(?m)^point (\d+) (\w+) (\S+)$", text):
+        values.setdefault(int(index), {})[name] = spice_number(number)
+    return values
+
+
+# Read one band's two runs
+def band_loop(folder, stem):
+    """Return the frequencies and loop gain of one band"""
+    frequencies, voltage = read_wrdata(folder / f"{stem}_voltage.txt", 3)
+    current_frequencies, current = read_wrdata(folder / f"{stem}_current.txt", 3)
+    if current_frequencies != frequencies:
+        raise LoopError(f"{stem}: the probe's two runs have different frequencies")
+    return frequencies, tian(list(zip(*voltage)), list(zip(*current)))
+
+
+def main():
+    environment = os.environ
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in environment:
+            raise BenchError(f"{name} is not set: signoff runs this bench")
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    sweep = points(environment)
+    print(f"ldo_loop: VIN {environment['SIGNOFF_VIN']} V, {len(sweep)} points at corner "
+          f"{environment.get('SIGNOFF_CORNER', 'unnamed')}", flush=True)
+
+    # Sweep the coarse bands and read each point's bias
+    work = [(index, point, COARSE, True) for index, point in enumerate(sweep)]
+    bias = simulate(folder, 0, work, header, netlist)
+    finders = {}
+    for index, (capacitor, load) in enumerate(sweep):
+        if set(bias.get(index, {})) != set(OPERATING_POINT):
+            raise BenchError(f"round 0 printed no full operating point for point {index}")
+        zero = double_zero_hz(bias[index], capacitor)
+        dense = Band(max(1.0, zero / DENSE_SPAN), min(1e9, zero * DENSE_SPAN), DENSE_POINTS, "dec")
+        finders[index] = Finder(COARSE, [dense])
+        finders[index].pending()
+        finders[index].add(*band_loop(folder, f"round0_point{index}_band0"))
+        bias[index]["zero_hz"] = zero
+
+    # Refine every point until no point asks for more
+    round_number = 0
+    while True:
+        work = [(index, sweep[index], bands, False) for index, finder in finders.items() if (bands := finder.pending())]
+        if not work:
+            break
+        round_number += 1
+        print(f"ldo_loop: round {round_number}, {sum(len(bands) for _, _, bands, _ in work)} bands "
+              f"over {len(work)} points", flush=True)
+        simulate(folder, round_number, work, header, netlist)
+        for index, _, bands, _ in work:
+            for number in range(len(bands)):
+                finders[index].add(*band_loop(folder, f"round{round_number}_point{index}_band{number}"))
+
+    # Print every point
+    for index, (capacitor, load) in enumerate(sweep):
+        found = finders[index].crossings()
+        least = min(found, key=lambda crossing: crossing.margin)
+        listed = ", ".join(f"{crossing.frequency / 1e6:.4g} MHz {crossing.margin:.1f} deg" for crossing in found)
+        print(f"ldo_loop: C_L {capacitor}, load {load}A, PG {bias[index]['pg_volt']:.3f} V, "
+              f"expected double zero {bias[index]['zero_hz'] / 1e6:.4g} MHz, crossings {listed}")
+        print(f"pm_deg = {least.margin:.3f}")
+        print(f"crossover_mhz = {found[-1].frequency / 1e6:.5g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, LoopError) as error:
+        print(f"ldo_loop failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+LDO half load step
+
+* A source holds VIN where the trimmed line puts it, and A1 closes the
+* LDO half of ldo_half.spice into C_L. The load steps from 1 to 10 mA in
+* 100 ns and back in 100 ns. Each level is held until VOUT has settled, and
+* dv_mv is printed once per edge.
+
+* Defaults for a run by hand
+.param vin = 1.428
+.param cl = 100p
+
+* Hold each load level for 4 us at 100 pF and 400 us at 300 nF
+* VOUT moves by 30 uV or less over the last quarter of each hold at the
+* three CI corners, on the schematic and the extracted netlist, as the
+* span figures show. Other values of C_L take one of the two holds unchecked.
+.param hold = {cl < 1n ? 4u : 400u}
+.param t_rise = {hold/10}
+.param t_fall = {t_rise + 100n + hold}
+.param t_stop = {t_fall + 100n + hold}
+
+* Supply, reference and bias
+Vvin vin 0 {vin}
+Vref vref 0 0.9
+Ibias vin ibias 5u
+
+* Device under test
+xdut vin 0 vref fb pg ibias error_amp
+
+* Pass device, divider and network
+.include ldo_half.spice
+
+* Join FB to the divider
+Vjoin fb divided 0
+
+* Output capacitor, ideal as the specification defines C_L
+Cload vout 0 {cl}
+
+* Load step, 1 to 10 mA and back
+Iload vout 0 PWL(0 1m {t_rise} 1m {t_rise + 100n} 10m {t_fall} 10m {t_fall + 100n} 1m {t_stop} 1m)
+
+.control
+set num_threads=1
+
+* Read the edge times from the load
+let load_points = @iload[pwl]
+let t_rise = load_points[2]
+let t_fall = load_points[6]
+let t_stop = load_points[10]
+
+* Run with 50 steps or more along each 100 ns ramp
+* A largest step of 1 ns moves dv_mv by 0.2 mV or less.
+save vout pg
+tran 0.1n $&t_stop 0 2n
+
+* Mark each edge's window and the last point before it
+* meas prints its own results, which signoff would read as figures. Each
+* window is a mask that pushes the points outside it out of range instead.
+let rise_window = (time ge t_rise) * (time le t_fall)
+let fall_window = time ge t_fall
+let rise_index = floor(mean(time lt t_rise)*length(time) + 0.5) - 1
+let fall_index = floor(mean(time lt t_fall)*length(time) + 0.5) - 1
+
+* Measure the rising edge against the level before it
+let level = v(vout)[rise_index]
+let droop_mv = (vecmin(v(vout) + (1 - rise_window)*10) - level)*1000
+let overshoot_mv = (vecmax(v(vout) - (1 - rise_window)*10) - level)*1000
+let dv_mv = overshoot_mv
+if -droop_mv gt overshoot_mv
+  let dv_mv = -droop_mv
+end
+echo "dv_mv = $&dv_mv"
+echo "droop_mv = $&droop_mv"
+echo "overshoot_mv = $&overshoot_mv"
+
+* Measure the falling edge against the level before it
+let level = v(vout)[fall_index]
+let fall_droop_mv = (vecmin(v(vout) + (1 - fall_window)*10) - level)*1000
+let dv_mv = (vecmax(v(vout) - (1 - fall_window)*10) - level)*1000
+if -fall_droop_mv gt dv_mv
+  let dv_mv = -fall_droop_mv
+end
+echo "dv_mv = $&dv_mv"
+
+* Check that VOUT has settled before each edge and at the end
+* Each span covers the last quarter of the time before that instant.
+let quarter = (t_fall - t_rise)/4
+let rise_tail = (time ge t_rise*3/4) * (time le t_rise)
+let fall_tail = (time ge t_fall - quarter) * (time le t_fall)
+let end_tail = time ge t_stop - quarter
+let span_before_rise_uv = (vecmax(v(vout) - (1 - rise_tail)*10) - vecmin(v(vout) + (1 - rise_tail)*10))*1e6
+let span_before_fall_uv = (vecmax(v(vout) - (1 - fall_tail)*10) - vecmin(v(vout) + (1 - fall_tail)*10))*1e6
+let span_before_end_uv = (vecmax(v(vout) - (1 - end_tail)*10) - vecmin(v(vout) + (1 - end_tail)*10))*1e6
+echo "span_before_rise_uv = $&span_before_rise_uv"
+echo "span_before_fall_uv = $&span_before_fall_uv"
+echo "span_before_end_uv = $&span_before_end_uv"
+.endc
+
+.end

@@ -1,0 +1,626 @@
+LDO loop study
+==============
+
+The LDO half is the error amplifier A1 (cell ``error_amp``) closed around the
+pass device, the divider and the slow-rolloff network, all kit devices, with
+VIN held by a source. Three benches of the cell measure it: the loop gain by a
+Tian probe at FB, load regulation, and the 1 to 10 mA load step. signoff runs
+them on A1's extracted netlist at tt, ss_cold and ff_hot, and holds them to the
+specification's limits of pm_ldo, load_regulation and load_step. This is the
+measuring half of the LDO loop study. The choice of PG drive and compensation
+comes next, from these figures.
+
+The present design misses all three rows. The figures, the device or pole
+behind each worst point, and what they say about DR12 to DR16 of "Design
+review of the Shunt-LDO plan" follow.
+
+The LDO half
+------------
+
+benches/ldo_half.spice builds everything around A1. Each bench places A1 and
+joins FB to the divider node, directly or through the probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Device
+     - Size
+     - Connection
+   * - A1
+     - cell error_amp
+     - as built, in the guide "Error amplifier A1"
+     - VIN, VSS, VREF, FB, PG, IBIAS
+   * - MP
+     - pfet_g5v0d10v5
+     - 150 fingers of 50 um at L = 0.5 um
+     - VIN to VOUT, gate PG
+   * - R1, R2
+     - four res_high_po_0p35 of 29.1 um, 30 kOhm each
+     - R1 one unit, R2 three in series
+     - VOUT to the divider node to VSS
+   * - MC
+     - pfet_g5v0d10v5
+     - one finger of MP, 50 um at L = 0.5 um, so kc = 150
+     - VIN to CS, gate PG
+   * - Rs
+     - res_high_po_1p41 of 3.08 um
+     - 1.0 kOhm
+     - CS to the bottom of Rs
+   * - MF
+     - pfet_01v8_lvt
+     - 20 um at L = 0.5 um
+     - diode from the bottom of Rs to VSS, well at its source
+   * - Cs
+     - cap_mim_m3_1, 30.1 um square
+     - 1.83 pF at tt
+     - CS to the divider node
+
+The divider is four equal units so that each sees the same voltage, which
+keeps the poly's voltage coefficient out of the 1:3 ratio. The bench supplies
+the rest, as ideal elements: VIN, VREF at 0.9 V, a 5 uA bias from VIN into
+IBIAS (until the bias cell exists), C_L and the load current.
+
+VIN sits at the two ends of the trimmed line Vin = VOFS/b + Reff (Iin -
+0.8 mA), with VOFS/b at 1.0 V and Reff trimmed to 39.35 Ohm at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN
+     - Point of the line
+     - Used by
+   * - 1.352 V
+     - Iin 10 mA, Reff 0.972 times the target (res_high_po at -40 C)
+     - ldo_loop and ldo_loadreg, loads up to 8 mA
+   * - 1.428 V
+     - the same line at Iin 12 mA, the least Iin of the load_step row
+     - ldo_step
+   * - 1.835 V
+     - Iin 20 mA, Reff 1.061 times the target (125 C), no current taken off
+     - all three, loads up to 15 mA
+
+The load range is min(15 mA, Iin - 2 mA), so a bench takes VIN below 1.5 V as
+the low end of the line with loads to 8 mA.
+
+The network
+-----------
+
+Equation 2.1 of the Shunt-LDO stabilization paper (section 2) gives the double
+zero of the slow-rolloff network,
+
+    omega_zs = 1 / (sqrt(2) Cout R_LG) sqrt(-1 + sqrt(1 + R_LG^4 gm1^2 Cout^2 / (gm2^2 Ro^2 Cs^2 Rx^2)))
+
+with Ro = rds2 || (Rs + 1/gm_MF), since MF is a diode on MC's current (DR22).
+MC, MF and Rs follow the architecture's plan (kc = 150, Rs of about 1 kOhm),
+and Cs is solved from equation 2.1 for the middle of the C_L range,
+sqrt(100 pF x 300 nF) = 5.48 nF, at tt, VIN 1.6 V (the middle of the line) and
+1 mA of load (the start of the load step).
+
+The placement rule is that the notch of the double zero at that point stays
+at twice unity. Near the zeros the loop gain is about H 2 zeta, where
+H = omega_A1 K is the compensation path's gain above the zeros, zeta =
+omega_p / (2 omega_n), omega_p = 1/(R_LG C_L), K = gm2 Ro Cs Rx and omega_A1 =
+gm_A1 / C_PG. With omega_u0^2 = omega_A1 beta gm1 / C_L, the unity-gain
+frequency of the loop without the network, this gives omega^3 = omega_p
+omega_u0^2 / 2 for the zeros' frequency, and equation 2.1 is set to it.
+
+The operating point comes from ``signoff sim signoff/shuntldo.toml ldo_loop
+--schematic --corner tt --at vin=1.6 --at cl=5.477n --at load=1m``, whose
+round0.log prints the devices' values, and A1's transconductance from the
+56.9 MHz crossover into 5.3 pF of ``signoff sim signoff/shuntldo.toml
+error_amp_loop --schematic --corner tt --at vin=1.6``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - From
+   * - gm1, gds1 of MP
+     - 18.06 mS, 0.668 mS
+     - operating point
+   * - gm2, gds2 of MC
+     - 169.0 uS, 4.28 uS
+     - operating point
+   * - 1/gm_MF, Rs
+     - 7.59 kOhm, 987 Ohm
+     - operating point
+   * - R_LG = Rload || (R1 + R2) || rds1
+     - 661 Ohm
+     - 1.197 kOhm || 120 kOhm || 1.50 kOhm
+   * - Ro = rds2 || (Rs + 1/gm_MF)
+     - 8.27 kOhm
+     -
+   * - Rx = R1 || R2, beta
+     - 22.5 kOhm, 0.75
+     -
+   * - gm_A1, C_PG
+     - 1.895 mS, 4.23 pF
+     - 2 pi 56.9 MHz x 5.3 pF, Cgg of MP and MC
+   * - omega_A1, omega_p, omega_u0
+     - 2 pi x 71.3 MHz, 2 pi x 43.9 kHz, 2 pi x 5.30 MHz
+     -
+   * - target of equation 2.1
+     - 2 pi x 0.851 MHz
+     - (omega_p omega_u0^2 / 2)^(1/3)
+   * - K from equation 2.1
+     - 57.6 ns
+     - R_LG^2 gm1 C_L / X, X^2 = (1 + 2 (C_L R_LG omega)^2)^2 - 1
+   * - Cs = K / (gm2 Ro Rx)
+     - 1.83 pF
+     - MiM of 30.1 um square
+   * - omega_n = sqrt(beta gm1 / (K C_L))
+     - 2 pi x 1.043 MHz
+     - equation 2.1 reads 0.816 of it (DR6)
+
+Because equation 2.1 reads 0.816 of omega_n, the true notch at that point sits
+at 1.09 times unity rather than 2. ldo_loop at that point gives one crossing,
+62.3 degrees at 37.2 MHz, and its own estimate of omega_n from the operating
+point is 1.083 MHz.
+
+The benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Prints
+     - Row, limit
+   * - ldo_loop
+     - AC by a Tian probe at FB, C_L of 100 pF, 1 nF, 10 nF, 100 nF and 300 nF, loads 0, 1 mA and 8 or 15 mA
+     - pm_deg and crossover_mhz at each point
+     - ldo_half_pm, at least 45 deg
+   * - ldo_loadreg
+     - DC sweep of the load from 0 to 8 or 15 mA
+     - dv_mv, vout_noload_v, pg_noload_v, pg_full_v
+     - ldo_half_load_regulation, at most 10 mV
+   * - ldo_step
+     - load from 1 to 10 mA in 100 ns and back, C_L of 100 pF and 300 nF
+     - dv_mv on each edge, droop_mv, overshoot_mv, and VOUT's span before each edge
+     - ldo_half_load_step, at most 60 mV
+
+Each row of signoff/shuntldo_cells.toml names cell = "error_amp", so signoff
+runs the bench on A1's extracted netlist in ``make signoff``. You run one
+bench alone on the schematic with, for example,
+
+    signoff sim signoff/shuntldo.toml ldo_loop --schematic --corner ss_cold
+
+and narrow it with ``--at vin=1.352 --at cl=100p --at load=0`` (one ``--at``
+for each parameter, since a comma makes a sweep). ``--at cs_side=...`` and
+``--at rs_length=...`` reach the network's sizes in benches/ldo_half.spice.
+
+ldo_step holds each level for 4 us at 100 pF and 400 us at 300 nF, and its
+largest time step is 2 ns, 50 points along each ramp. VOUT's span over the
+last quarter before each edge stayed within 30 uV at every point, and a
+1 ns step changed dv_mv by 0.08 mV or less at three points.
+
+The crossing finder
+-------------------
+
+ldo_loop is a command bench (benches/ldo_loop.py), because the finder adds AC
+points where the loop gain needs them. Each run places A1 from
+$SIGNOFF_NETLIST into the LDO half and breaks the loop at FB with a voltage
+source from the divider node to FB and a current source into the divider
+node. Two AC runs, one for each source, give T_v = -v(divider)/v(FB) and
+T_i = i(divider side)/i(FB side), and the loop gain is
+
+    T = (T_v T_i - 1) / (T_v + T_i + 2)
+
+benches/crossings.py then finds every crossing. It starts from a sweep of 100
+points a decade from 1 Hz to 1 GHz and a sweep of 1000 points a decade over a
+factor of 4 either side of the double zero that it expects from the operating
+point, omega_n = sqrt(beta gm1 / (K C_L)). In each round it adds 24 points
+inside every bracket where ``|T| - 1`` changes sign, and around every dip of ``|T|``
+above unity and every peak below it, until each bracket is narrower than 1e-4
+of its frequency. A round is one ngspice run over every point that still
+needs points. The phase margin of a crossing is 180 degrees less the
+magnitude of the wrapped phase, interpolated the short way round, and pm_deg
+is the least over all crossings. A loop that never crosses unity, one still
+above unity at 1 GHz, a crossing left unresolved after 40 rounds, a failed
+ngspice run and a missing or garbled AC file each make the bench exit
+non-zero, which fails the row.
+
+tests/test_crossings.py holds the finder to synthetic loops: three crossings
+with the worst first and then last, a double zero of damping 0.004 whose notch
+reaches 0.5 of unity (its lower crossing, near 30 degrees, found to 1e-5 of
+its frequency), the same notch between the points of a 20-a-decade sweep,
+phases of 180, -179.2, 179.2 and -417 degrees at a crossing, no crossing, a
+loop just above and just below unity at 1 GHz, and missing and garbled
+files. tests/test_ldo_loop.py compares one point with the same loop broken by
+a 1 GH inductor and driven through a 1 F capacitor
+(tests/cases/ldo_loop_broken.spice). A second copy of A1, whose input sits on
+the divider node, loads that node as the first does in the closed loop.
+At tt, VIN 1.352 V, 100 pF and no load the two agree to 0.001 degrees (29.255
+degrees at 3.504 MHz). Without the second copy the broken loop reads 33.6
+degrees.
+
+Results after extraction
+------------------------
+
+The figures below come from ``signoff sim signoff/shuntldo.toml BENCH --corner
+C`` on the extracted netlist, the same runs that ``make signoff`` makes.
+
+Phase margin in degrees, with the highest crossing in MHz in brackets. Full
+load is 8 mA at 1.352 V and 15 mA at 1.835 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_L, load
+     - tt 1.352
+     - tt 1.835
+     - ss_cold 1.352
+     - ss_cold 1.835
+     - ff_hot 1.352
+     - ff_hot 1.835
+   * - 100 pF, 0
+     - 28.4 (3.51)
+     - **27.4** (3.73)
+     - 30.3 (4.26)
+     - **29.0** (4.64)
+     - 63.4 (1.49)
+     - 65.8 (1.47)
+   * - 100 pF, 1 mA
+     - 63.5 (32.1)
+     - 58.9 (35.5)
+     - 65.1 (35.8)
+     - 54.8 (43.9)
+     - 75.5 (19.0)
+     - 70.5 (21.0)
+   * - 100 pF, full
+     - 85.6 (31.3)
+     - 92.7 (38.7)
+     - 92.3 (15.6)
+     - 86.8 (54.3)
+     - 83.0 (22.9)
+     - 67.0 (16.9)
+   * - 1 nF, 0
+     - 81.4 (2.36)
+     - 82.9 (2.39)
+     - 75.8 (3.21)
+     - 76.2 (3.39)
+     - 84.2 (0.206)
+     - 84.8 (0.194)
+   * - 1 nF, 1 mA
+     - 60.9 (33.8)
+     - 57.8 (36.9)
+     - 61.4 (37.6)
+     - 52.7 (45.0)
+     - 74.4 (22.0)
+     - 72.0 (23.5)
+   * - 1 nF, full
+     - 62.7 (48.2)
+     - 54.1 (63.6)
+     - 86.6 (37.8)
+     - 51.8 (74.5)
+     - 68.9 (36.9)
+     - 62.7 (46.4)
+   * - 10 nF, 0
+     - 90.6 (2.40)
+     - 93.3 (2.40)
+     - 82.5 (3.23)
+     - 83.4 (3.41)
+     - 89.8 (0.0232)
+     - 89.8 (0.0214)
+   * - 10 nF, 1 mA
+     - 60.6 (33.9)
+     - 57.7 (37.0)
+     - 61.1 (37.7)
+     - 52.4 (45.1)
+     - 49.6 (22.2)
+     - 51.7 (23.7)
+   * - 10 nF, full
+     - 59.8 (48.7)
+     - 51.1 (64.0)
+     - 82.2 (39.1)
+     - 49.1 (74.9)
+     - 65.3 (37.5)
+     - 59.0 (47.1)
+   * - 100 nF, 0
+     - 89.1 (2.40)
+     - 89.6 (2.41)
+     - 83.1 (3.24)
+     - 84.1 (3.42)
+     - 90.7 (0.00235)
+     - 90.6 (0.00217)
+   * - 100 nF, 1 mA
+     - 60.6 (33.9)
+     - 45.1 (37.0)
+     - 61.0 (37.8)
+     - 52.4 (45.1)
+     - 58.5 (22.2)
+     - 61.3 (23.7)
+   * - 100 nF, full
+     - 59.6 (48.7)
+     - 50.9 (64.1)
+     - 81.8 (39.2)
+     - 48.8 (75.0)
+     - 64.9 (37.6)
+     - **32.8** (47.2)
+   * - 300 nF, 0
+     - 88.3 (2.40)
+     - 89.2 (2.41)
+     - 83.2 (3.24)
+     - 84.1 (3.42)
+     - 90.8 (0.000785)
+     - 90.6 (0.000723)
+   * - 300 nF, 1 mA
+     - 60.6 (33.9)
+     - 50.2 (37.0)
+     - 61.0 (37.8)
+     - 52.0 (45.1)
+     - 69.6 (22.2)
+     - 71.8 (23.7)
+   * - 300 nF, full
+     - 59.6 (48.7)
+     - 44.8 (64.1)
+     - 81.8 (39.2)
+     - 48.8 (75.0)
+     - 64.9 (37.6)
+     - **32.8** (47.2)
+
+Load regulation, dv_mv with VOUT at no load and PG at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - dv_mv
+     - VOUT at no load
+     - PG at no load
+     - PG at full load
+   * - tt
+     - 1.352 V
+     - 5.11
+     - 1.1932 V
+     - 0.630 V
+     - 0.250 V
+   * - tt
+     - 1.835 V
+     - 2.43
+     - 1.2001 V
+     - 1.130 V
+     - 0.701 V
+   * - ss_cold
+     - 1.352 V
+     - **28.13**
+     - 1.1925 V
+     - 0.407 V
+     - 0.094 V
+   * - ss_cold
+     - 1.835 V
+     - 1.55
+     - 1.1983 V
+     - 0.906 V
+     - 0.546 V
+   * - ff_hot
+     - 1.352 V
+     - **17.22**
+     - 1.2050 V
+     - 0.932 V
+     - 0.455 V
+   * - ff_hot
+     - 1.835 V
+     - **18.34**
+     - 1.2149 V
+     - 1.435 V
+     - 0.903 V
+
+VOUT and PG come from the schematic runs, which differ from the extracted
+ones by under 1 mV in VOUT.
+
+Load step, dv_mv on the rising and then the falling edge. The rising edge's
+excursion is a droop at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 pF, 1.428 V
+     - 100 pF, 1.835 V
+     - 300 nF, 1.428 V
+     - 300 nF, 1.835 V
+   * - tt
+     - 288.4 / 197.4
+     - 289.5 / 202.3
+     - 24.3 / 20.2
+     - 23.6 / 19.3
+   * - ss_cold
+     - 289.0 / 206.5
+     - 288.3 / 200.8
+     - 25.3 / 22.7
+     - 23.8 / 19.7
+   * - ff_hot
+     - **302.5** / 197.3
+     - 302.1 / 212.0
+     - 24.9 / 20.2
+     - 24.3 / 19.4
+
+The other four corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make characterise`` adds tt_cold, tt_hot, ss_hot and ff_cold. The figures
+below come from ``signoff sim signoff/shuntldo_full.toml BENCH --corner C`` on
+the extracted netlist, one bench and corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least phase margin
+     - Load regulation 1.352 V / 1.835 V
+     - Step at 100 pF, worst edge
+     - Step at 300 nF, worst edge
+   * - tt_cold
+     - 31.0 deg, 1.835 V, 100 pF, no load
+     - **10.76** / 1.63 mV
+     - 247.7 mV
+     - 22.4 mV
+   * - tt_hot
+     - 39.9 deg, 1.835 V, 300 nF, 15 mA
+     - **11.50** / **10.99** mV
+     - 352.8 mV
+     - 27.4 mV
+   * - ss_hot
+     - 40.7 deg, 1.835 V, 100 pF, no load
+     - 9.45 / 7.55 mV
+     - **405.9** mV
+     - 30.0 mV
+   * - ff_cold
+     - 31.9 deg, 1.835 V, 100 pF, no load
+     - 4.88 / 1.40 mV
+     - 208.6 mV
+     - 19.9 mV
+
+Over all seven corners the worst points are 27.4 degrees (tt), 28.1 mV
+(ss_cold) and 405.9 mV (ss_hot, 1.835 V, 100 pF). The hot corners droop most,
+since A1's gm falls with its fixed bias.
+
+What sets the worst points
+--------------------------
+
+The poles and zeros named here come from hand values at each operating point,
+from runs of ldo_loop with ``--at cs_side`` and ``--at rs_length``, and from a
+rational fit of the Tian loop gain of those runs made from /tmp (the fit is
+not committed).
+
+Phase margin at 100 pF and no load (tt 27.4 degrees, ss_cold 29.0). MP
+carries only the divider's 10 uA, so gm1 is 0.23 mS. Below the crossing at
+3.5 to 4.6 MHz sit the output pole (18.6 kHz at tt, 1.835 V) and the PG pole
+(0.48 MHz, A1's output resistance of about 0.1 MOhm with MP's gate of 3.1 pF). The
+network's zeros are overdamped here. The lower one cancels the CS node's pole
+(0.22 MHz, Rs + 1/gm_MF of about 380 kOhm with Cs), and the upper one, near
+5 MHz, lies above the crossing. MP's gate-drain capacitance adds a
+right-half-plane zero at 26 MHz (gm1 over Cgd). Cs from a quarter to four times its size and
+Rs of 3.4 kOhm move this margin by at most 1 degree (27.4 to 28.3 degrees at
+tt, 1.835 V, schematic), so the network cannot mend it. gm1 at no load and
+the PG pole set it.
+
+Phase margin at 100 nF and 300 nF with 15 mA at ff_hot (32.8 degrees). This is
+the lower crossing of the double zero's notch, at 0.31 MHz for 300 nF. The fit
+gives the zeros a damping of 0.009 at 300 nF and 0.016 at 100 nF, and the
+notch dips through unity with the phase still near -150 degrees. The same
+mechanism gives 44.8 and 45.1 degrees at tt, 1.835 V.
+
+Load regulation at ss_cold, 1.352 V (28.1 mV). MP needs PG at 0.094 V for
+8 mA, where A1's pull-down stack is in triode and A1's gain collapses (DR12).
+At 1.835 V the same corner gives 1.55 mV, with PG at 0.546 V at 15 mA.
+
+Load regulation at ff_hot (17.2 and 18.3 mV). The gain is there, but A1 cannot
+turn MP off. PG tops out at VIN - 0.40 V, where MP at ff, 125 C still carries
+10.9 uA (a separate run of the pass device alone), more than the divider's
+10 uA. VOUT rises to 1.215 V at no load, and from 94 uA of load upward it
+moves only 6.5 mV. A minimum current through MP (DR17) removes this.
+
+Load step at 100 pF (288 to 303 mV at every corner). A run of ldo_step at tt,
+1.428 V with FB, PG and CS saved (a copy of the deck under build/, not
+committed) shows why. VOUT bottoms at 0.906 V 45 ns into the ramp, while FB
+has moved at most 14 mV of the 216 mV that the divider would pass at DC. The
+divider's 22.5 kOhm with Cs and A1's input filters FB with about 45 ns, and Cs carries the 0.1 V rise
+of CS (MC's current follows PG) into FB in the opposite sense. By then PG has
+fallen 90 mV of the 163 mV that MP needs for 10 mA. At high frequency the
+loop closes through the Cs path, driven by PG rather than VOUT, which is the
+slow-rolloff network's purpose and also why the fast droop does not reach A1
+(DR17). At 300 nF the droop is 24 to 25 mV, within the row.
+
+Comparison with the probes
+--------------------------
+
+Probes of the LDO half made before these benches gave the figures in the
+middle column, which DR12 of the design review and the brief of this study
+quote. The same points run through the benches on the schematic give these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Probe
+     - Bench
+   * - load regulation, ss_cold, 1.352 V, 0 to 8 mA
+     - 1.1925 to 1.1631 V, 29.5 mV, PG 0.094 V
+     - 1.1925 to 1.1631 V, 29.46 mV, PG 0.0938 V
+   * - load regulation, ss_cold, 1.40 V
+     - 11.3 mV
+     - 11.28 mV
+   * - load regulation, tt, 1.37 V
+     - 4.3 mV
+     - 4.29 mV
+   * - phase margin, tt, 100 pF, no load, the probe's network (Rs 2 kOhm, Cs 0.98 pF)
+     - 28.6 deg
+     - 29.1 deg at 1.47 V, 28.3 deg at 1.835 V
+   * - phase margin, tt, 10 nF, 1 mA, the probe's network
+     - 37.7 deg (with a 0.2 mA minimum load)
+     - 36.3 deg at 1.47 V
+   * - load step, tt, 1.47 V, 100 pF, the probe's network
+     - 208 mV
+     - 216.8 mV (``--at rs_length=7.5 --at cs_side=22``)
+
+The load regulation probe is reproduced. The phase margins agree within 1.4
+degrees, and the step within 9 mV. With this study's network the step droops
+287.8 mV at the same point, and 10 nF at 1 mA has 62.5 degrees instead of
+36.3. The rows of the probe with the 3k/9k divider were not rerun, because the
+divider is not a parameter of benches/ldo_half.spice.
+
+The design review's second round
+--------------------------------
+
+DR12 is confirmed. ldo_loadreg at ss_cold, 1.352 V misses by 28.1 mV after
+extraction (29.5 mV on the schematic), with PG at 0.094 V at 8 mA. The benches
+add a second cause at ff_hot, where A1 cannot take PG high enough to hold MP
+below the divider's current at no load (17.2 and 18.3 mV).
+
+DR13 is confirmed in its conclusion and refined in its numbers. No point of
+the present design reaches 45 degrees everywhere (27.4 degrees at worst), and
+at no load Cs and Rs hardly move the margin. The small-signal model of DR13
+gave -12 degrees at no load and a crossover near 150 MHz at 15 mA. The bench
+gives 27.4 to 30.3 degrees at no load, where the network's upper zero near
+5 MHz and the PG pole at 0.48 MHz shape the crossing, and highest crossings
+of 15.6 to 75 MHz at full load. The full-load margins fall to 32.8 degrees,
+at the notch's lower crossing (DR16), not at the high crossing.
+
+DR14 is confirmed at ff_hot. At 1 mA and 100 pF the highest crossing is 32.1
+to 43.9 MHz at tt and ss_cold but 19.0 and 21.0 MHz at ff_hot, where A1's gm
+falls with its fixed 5 uA bias. The margin there is 70 to 76 degrees. The step
+itself misses by about five times at every corner, so the crossover is not
+what limits it here (see the load step above).
+
+DR15 is confirmed. At tt, 1.835 V, 100 pF and 1 mA the fit puts a pole at
+2.68 MHz that moves to 0.70 MHz with four times Cs, the FB pole
+1/((Cs + C_A1) Rx), against the double zero at 7.8 MHz (damping 0.43), a
+factor of 2.9 above it. The bench's own estimate of omega_n there, which has
+no FB pole, is 7.75 MHz.
+
+DR16 is refined. The least damping of the double zero is 0.008 at 300 nF and
+1 mA, about twice the 0.004 of the review, and at every one of the 90 points
+the sweep of 100 points a decade already showed each crossing that the
+refinement resolved. The notch's lower crossing is still the worst point at
+ff_hot (32.8 degrees) and the next at tt (44.8 degrees). The finder stays, as
+a design with more gain or less damping brings back the narrow notch, and its
+tests hold the case the review describes.
+
+What is missed
+--------------
+
+signoff/pending lists the three rows with their worst points. They stay open
+until the PG driver, the minimum pass current and the transient path of the
+next steps of the study close them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst after extraction (CI corners)
+     - Limit
+   * - ldo_half_pm
+     - 27.4 deg at tt, 1.835 V, 100 pF, no load
+     - 45 deg
+   * - ldo_half_load_regulation
+     - 28.1 mV at ss_cold, 1.352 V
+     - 10 mV
+   * - ldo_half_load_step
+     - 302.5 mV at ff_hot, 1.428 V, 100 pF (405.9 mV at ss_hot over seven corners)
+     - 60 mV

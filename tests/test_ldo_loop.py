@@ -1,0 +1,144 @@
+"""LDO half loop bench tests"""
+
+# The parts of benches/ldo_loop.py on small made-up inputs, then one point
+# of the bench under `signoff sim --schematic` against the same loop broken
+# by a large inductor and capacitor (tests/cases/ldo_loop_broken.spice).
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ldo_loop  # noqa: E402
+from crossings import Band, LoopError  # noqa: E402
+from signoff_sim import simulate, value  # noqa: E402
+
+SIGNOFF = "signoff/shuntldo.toml"
+CHECKS = "tests/cases/ldo_checks.toml"
+
+
+# Read SPICE numbers
+@pytest.mark.parametrize("text, number", [("100p", 1e-10), ("1m", 1e-3), ("1.5meg", 1.5e6), ("0", 0.0), ("2e-3", 2e-3)])
+def test_spice_number(text, number):
+    print(f"{text} reads {number}")
+    assert ldo_loop.spice_number(text) == pytest.approx(number, rel=1e-12)
+
+
+# Refuse garbled SPICE numbers
+@pytest.mark.parametrize("text", ["", "p100", "1x", "1.2.3", "cl=100p"])
+def test_spice_number_garbled(text):
+    print(f"{text!r} is refused")
+    with pytest.raises(ldo_loop.BenchError, match="not a SPICE number"):
+        ldo_loop.spice_number(text)
+
+
+# Choose loads from VIN
+@pytest.mark.parametrize("vin, largest", [("1.352", "8m"), ("1.49", "8m"), ("1.51", "15m"), ("1.835", "15m")])
+def test_points_follow_vin(vin, largest):
+    print(f"VIN {vin} V runs loads up to {largest}A")
+    sweep = ldo_loop.points({"SIGNOFF_VIN": vin})
+    assert len(sweep) == 15
+    assert {load for _, load in sweep} == {"0", "1m", largest}
+    assert [capacitor for capacitor, _ in sweep[::3]] == ["100p", "1n", "10n", "100n", "300n"]
+
+
+# Narrow the sweep to one point
+def test_points_narrowed():
+    print("SIGNOFF_CL and SIGNOFF_LOAD pick one point")
+    sweep = ldo_loop.points({"SIGNOFF_VIN": "1.835", "SIGNOFF_CL": "1n", "SIGNOFF_LOAD": "1m"})
+    assert sweep == [("1n", "1m")]
+
+
+# Refuse a run without VIN or with a garbled capacitor
+@pytest.mark.parametrize("environment, message", [
+    ({}, "SIGNOFF_VIN"),
+    ({"SIGNOFF_VIN": "1.8", "SIGNOFF_CL": "big"}, "not a SPICE number"),
+])
+def test_points_refused(environment, message):
+    print(f"refused: {message}")
+    with pytest.raises(ldo_loop.BenchError, match=message):
+        ldo_loop.points(environment)
+
+
+# Expected double zero against a hand calculation
+def test_double_zero_by_hand():
+    print("omega_n from gm1 18 mS, gm2 169 uS, Rs 1 kOhm, 1/gm_MF 7.59 kOhm, Cs 1.7 pF, 5.48 nF")
+    values = {"gm_pass": 18.06e-3, "gm_replica": 169e-6, "gds_replica": 4.28e-6, "id_replica": 9.76e-6,
+              "gm_follower": 131.8e-6, "cs_farad": 1.70e-12, "rs_volt": 9.76e-3}
+
+    # Ro = 234 kOhm || 8.59 kOhm = 8.285 kOhm, K = 169u 8285 1.7p 22.5k = 5.356e-8 s
+    # omega_n = sqrt(0.75 18.06m / (5.356e-8 5.477n)) = 6.796e6 rad/s
+    expected = 6.796e6 / (2 * math.pi)
+    assert ldo_loop.double_zero_hz(values, "5.477n") == pytest.approx(expected, rel=2e-3)
+
+
+# Place both probe runs of each band in the deck
+def test_deck_probes_each_band():
+    print("one point, two bands, operating point on the first round")
+    work = [(3, ("1n", "1m"), [Band(1.0, 10.0, 5, "dec"), Band(2.0, 3.0, 24)], True)]
+    text = ldo_loop.deck(2, work, "header.spice", "cells.spice")
+    assert "Vprobe fb divided dc 0 ac 0" in text and "Iprobe 0 divided dc 0 ac 0" in text
+    assert text.count("wrdata round2_point3_band") == 4
+    assert "ac dec 5 1 10" in text and "ac lin 24 2 3" in text
+    assert text.index(".include") < text.index('header.spice"')
+    assert "echo \"point 3 gm_pass $&gm_pass\"" in text
+
+
+# Fail a round whose ngspice run fails
+def test_failed_ngspice_run(tmp_path):
+    print("a netlist that ngspice cannot read")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt error_amp a b c d e f\nQbroken a b\n.ends\n")
+    work = [(0, ("100p", "0"), [Band(1.0, 10.0, 5, "dec")], True)]
+    with pytest.raises(ldo_loop.BenchError, match="ngspice failed"):
+        ldo_loop.simulate(tmp_path, 0, work, header, netlist)
+
+
+# Fail a band whose AC output is missing
+def test_missing_band_output(tmp_path):
+    print("a band with no wrdata files")
+    with pytest.raises(LoopError, match="cannot read"):
+        ldo_loop.band_loop(tmp_path, "round1_point0_band0")
+
+
+# Fail a band whose two runs disagree on the frequencies
+def test_band_runs_disagree(tmp_path):
+    print("voltage and current runs on different frequencies")
+    row = "{f} 0.5 0.1 {f} -0.2 0.0 {f} 1e-6 2e-6\n"
+    (tmp_path / "stem_voltage.txt").write_text(row.format(f=1.0) + row.format(f=2.0))
+    (tmp_path / "stem_current.txt").write_text(row.format(f=1.0) + row.format(f=3.0))
+    with pytest.raises(LoopError, match="different frequencies"):
+        ldo_loop.band_loop(tmp_path, "stem")
+
+
+# Exit non-zero outside signoff
+def test_bench_outside_signoff():
+    print("the command without SIGNOFF_DIR")
+    environment = {key: word for key, word in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "ldo_loop.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+
+
+# Compare the Tian probe with the loop broken by L and C
+def test_tian_against_broken_loop():
+    print("tt, VIN 1.352 V, C_L 100 pF, no load")
+    folder, rows = simulate(SIGNOFF, "ldo_loop", "tt", ["vin=1.352", "cl=100p", "load=0"], missed=True)
+    tian_pm = value(rows, "ldo_half_pm", "tt cl=100p load=0.0 vin=1.352")
+    log = (folder / "ldo_loop" / "tt_cl_100p_load_0.0_vin_1.352" / "command.log").read_text()
+    tian_mhz = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("crossover_mhz = ")]
+    _, rows = simulate(CHECKS, "ldo_loop_broken", "tt")
+    broken_pm = value(rows, "check_broken_pm", "tt cl=100p load=0 vin=1.352")
+    broken_mhz = value(rows, "check_broken_crossover", "tt cl=100p load=0 vin=1.352")
+    print(f"Tian {tian_pm:.3f} deg at {tian_mhz} MHz, broken loop {broken_pm:.3f} deg at {broken_mhz:.4g} MHz")
+    assert abs(tian_pm - broken_pm) < 2
+    assert len(tian_mhz) == 1 and tian_mhz[0] == pytest.approx(broken_mhz, rel=0.02)

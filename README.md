@@ -42,8 +42,9 @@ The schematic build prints two lines of `tclvareval(): error executing ... can't
 | Cell | Guide | State |
 |---|---|---|
 | error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain_low_vin is missed at the hot corners with VIN = 1.4 V |
+| the LDO half, A1 with the pass device, divider and slow-rolloff network of kit devices | doc/ldo_loop_study.rst | benches of error_amp after extraction; phase margin, load regulation and the 100 pF load step are missed |
 
-The regulator around it is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
+The regulator around them is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
 The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
 
