@@ -192,21 +192,28 @@ def main():
     # Sweep the coarse bands and read each point's bias
     work = [(index, point, COARSE, True) for index, point in enumerate(sweep)]
     bias = simulate(folder, 0, work, header, netlist)
-    finders = {}
+    finders, dense_bands = {}, {}
     for index, (capacitor, load) in enumerate(sweep):
         if set(bias.get(index, {})) != set(OPERATING_POINT):
             raise BenchError(f"round 0 printed no full operating point for point {index}")
         zero = double_zero_hz(bias[index], capacitor)
         dense = Band(max(1.0, zero / DENSE_SPAN), min(1e9, zero * DENSE_SPAN), DENSE_POINTS, "dec")
         finders[index] = Finder(COARSE, [dense])
-        finders[index].pending()
-        finders[index].add(*band_loop(folder, f"round0_point{index}_band0"))
+
+        # Hand on the coarse points, and keep the dense band for round 1
+        dense_bands[index] = finders[index].pending()[len(COARSE):]
+        for number in range(len(COARSE)):
+            finders[index].add(*band_loop(folder, f"round0_point{index}_band{number}"))
         bias[index]["zero_hz"] = zero
 
     # Refine every point until no point asks for more
     round_number = 0
     while True:
-        work = [(index, sweep[index], bands, False) for index, finder in finders.items() if (bands := finder.pending())]
+        work = []
+        for index, finder in finders.items():
+            bands = dense_bands.pop(index, []) + finder.pending()
+            if bands:
+                work.append((index, sweep[index], bands, False))
         if not work:
             break
         round_number += 1

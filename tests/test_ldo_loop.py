@@ -130,11 +130,14 @@ def test_bench_outside_signoff():
 
 
 # Compare the Tian probe with the loop broken by L and C
+# The run must also have swept the dense band around the double zero.
 def test_tian_against_broken_loop():
     print("tt, VIN 1.352 V, C_L 100 pF, no load")
     folder, rows = simulate(SIGNOFF, "ldo_loop", "tt", ["vin=1.352", "cl=100p", "load=0"], missed=True)
     tian_pm = value(rows, "ldo_half_pm", "tt cl=100p load=0.0 vin=1.352")
-    log = (folder / "ldo_loop" / "tt_cl_100p_load_0.0_vin_1.352" / "command.log").read_text()
+    run = folder / "ldo_loop" / "tt_cl_100p_load_0.0_vin_1.352"
+    log = (run / "command.log").read_text()
+    assert f"ac dec {ldo_loop.DENSE_POINTS} " in (run / "round1.sp").read_text()
     tian_mhz = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("crossover_mhz = ")]
     _, rows = simulate(CHECKS, "ldo_loop_broken", "tt")
     broken_pm = value(rows, "check_broken_pm", "tt cl=100p load=0 vin=1.352")
