@@ -194,8 +194,9 @@ for each parameter, since a comma makes a sweep). ``--at cs_side=...`` and
 
 ldo_step holds each level for 4 us at 100 pF and 400 us at 300 nF, and its
 largest time step is 2 ns, 50 points along each ramp. VOUT's span over the
-last quarter before each edge stayed within 30 uV at every point, and a
-1 ns step changed dv_mv by 0.08 mV or less at three points.
+last quarter before each edge stayed within 30 uV at every point of the
+seven corners, and a 1 ns step changed dv_mv by 0.08 mV or less at three
+points.
 
 The crossing finder
 -------------------
@@ -216,7 +217,11 @@ point, omega_n = sqrt(beta gm1 / (K C_L)). In each round it adds 24 points
 inside every bracket where ``|T| - 1`` changes sign, and around every dip of ``|T|``
 above unity and every peak below it, until each bracket is narrower than 1e-4
 of its frequency. A round is one ngspice run over every point that still
-needs points. The phase margin of a crossing is 180 degrees less the
+needs points. A dip that the coarse points read more than 100 times above
+unity is not refined, so a notch narrower than the coarse spacing under a
+flat gain of about 1000 or more is found only if the dense band covers it.
+tests/test_crossings.py keeps that case as a listed miss (damping 0.0002).
+The phase margin of a crossing is 180 degrees less the
 magnitude of the wrapped phase, interpolated the short way round, and pm_deg
 is the least over all crossings. A loop that never crosses unity, one still
 above unity at 1 GHz, a crossing left unresolved after 40 rounds, a failed

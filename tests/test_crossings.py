@@ -130,6 +130,20 @@ def test_notch_between_coarse_points():
     print(f"found {least.frequency:.6g} Hz, margin {least.margin:.2f} deg in {finder.round} rounds")
 
 
+# Find a very narrow notch whose coarse neighbours read far above unity
+# Listed miss: with damping 0.0002 the notch's flat level is 1250, so the
+# coarse points beside it read 130 to 150, above NEAR_UNITY, and without a
+# dense band the finder never refines there.
+@pytest.mark.xfail(strict=True, reason="a dip read above NEAR_UNITY at the coarse points is not refined")
+def test_narrow_notch_far_above_unity():
+    print("damping 0.0002, notch to 0.5, 20-a-decade sweep, no dense band")
+    zero_hz = 1.0e5 * 10 ** 0.025
+    loop = notch_loop(0.0002, 0.5, zero_hz, 5e5)
+    least = find(sampled(loop), [Band(1.0, 1e9, 20, "dec")]).least()
+    lower = bisect(loop, zero_hz * 0.999, zero_hz * 0.999999)
+    assert least.frequency == pytest.approx(lower, rel=1e-5)
+
+
 # Read the true margin where the phase wraps at the crossing
 @pytest.mark.parametrize("phase_at_crossing", [180.0, -179.2, 179.2, -417.0])
 def test_phase_wrap(phase_at_crossing):
