@@ -48,7 +48,7 @@ The regulator around them is not drawn yet. signoff/pending lists every row of t
 
 The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
 
-A clean clone's `bash .ci/run` took 145 s on this machine's 8 cores (the run of 2026-12-21 for the commit that added the tables' denser lengths). `make tables` took 64 s of it, the tests about 74 s and `make signoff` about 6 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
+A clean clone's `bash .ci/run` took 253 s on this machine's 8 cores (the run of 2026-12-21 for the commit that added the LDO half benches). `make tables` took 62 s of it, the tests 81 s and `make signoff` about 110 s, of which the spec benches took 107 s, most of it ldo_step at 300 nF on the extracted netlist. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
 
 ## Make targets
 
