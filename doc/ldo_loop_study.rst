@@ -536,8 +536,8 @@ Comparison with the probes
 --------------------------
 
 Probes of the LDO half made before these benches gave the figures in the
-middle column, which DR12 of the design review and the brief of this study
-quote. The same points run through the benches on the schematic give these.
+middle column, and DR12 of the design review quotes the first of them. The
+same points run through the benches on the schematic give the last column.
 
 .. list-table::
    :header-rows: 1
