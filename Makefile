@@ -12,8 +12,12 @@ JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-# Debian packages: tclsh with its tcltest
-DEBIAN_PACKAGES = tcl
+# Debian packages: tclsh with its tcltest, and venv for Debian's python3
+DEBIAN_PACKAGES = tcl python3-venv
+
+# Virtual environment of the tests, made from $(PYTHON)
+VENV = build/venv
+VENV_PYTHON = $(VENV)/bin/python3
 
 # Tools that no package here installs
 TOOLS = $(XSCHEM) $(MAGIC) ngspice netgen klayout signoff
@@ -49,10 +53,23 @@ debian-packages:
 	    echo "setup: Debian packages present: $(DEBIAN_PACKAGES)"; \
 	fi
 
-# Install the Python packages that the tests import
-python-packages:
-	@echo "setup: Python packages from requirements.txt for $$($(PYTHON) -c 'import sys; print(sys.executable)')"
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+# Make the virtual environment and install the Python packages of the tests
+#
+# Debian marks its own python3 as externally managed, and pip installs nothing
+# into it, so the packages go into a virtual environment under build. One made
+# from another interpreter or version is made again.
+python-packages: debian-packages
+	@python=$$($(PYTHON) -c 'import sys; print(sys.executable)') || { echo "setup: $(PYTHON) does not run"; exit 1; }; \
+	base=$$($(PYTHON) -c 'import sys; print(sys.base_prefix, sys.version)'); \
+	made=$$($(VENV_PYTHON) -c 'import sys; print(sys.base_prefix, sys.version)' 2>/dev/null || true); \
+	if [ "$$made" = "$$base" ]; then \
+	    echo "setup: $(VENV) present, made from $$python"; \
+	else \
+	    echo "setup: making $(VENV) from $$python"; \
+	    $(PYTHON) -m venv --clear $(VENV) || exit 1; \
+	fi
+	@echo "setup: Python packages from requirements.txt into $(VENV)"
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Sweep the devices into build/tables
 tables: tools debian-packages
@@ -76,9 +93,9 @@ signoff: schematic layout
 characterise: schematic layout
 	signoff run signoff/shuntldo_full.toml
 
-# Run the tests
+# Run the tests from the virtual environment
 test: debian-packages python-packages tables schematic
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
 # Remove built files
 clean:

@@ -1,6 +1,6 @@
 # denim-slope
 
-denim-slope designs a Shunt-LDO regulator for serially powered front-end chips on SKY130. The regulator takes a constant input current Iin of 10 to 20 mA, regulates its output at 1.2 V, and holds its input on the line Vin = Vofs + Reff * Iin, so that chips placed in parallel share the current. denim-slope is a Tcl package that runs in xschem and Magic 8.3 and drives ngspice 45. It characterises the kit's devices, sizes the regulator, draws its schematic and layout from the same sizes, and proves it with the project's sign-off.
+denim-slope designs a Shunt-LDO regulator for serially powered front-end chips on SKY130. The regulator takes a constant input current Iin of 10 to 20 mA, regulates its output at 1.2 V, and holds its input on the line Vin = Vofs + Reff * Iin, so that chips placed in parallel share the current. denim-slope is a Tcl package that runs in xschem and Magic 8.3 and drives ngspice 45. It characterises the kit's devices, draws each cell's schematic and layout from one committed sizes file, and proves them with the project's sign-off. The sizes are chosen by hand so far. The sizing engine that is to compute them from the device tables is planned.
 
 ## Tools
 
@@ -12,12 +12,14 @@ denim-slope designs a Shunt-LDO regulator for serially powered front-end chips o
 | netgen | 1.5 | layout against schematic |
 | KLayout | 0.30 | the kit's DRC deck |
 | tclsh with tcltest | Tcl 8.6 | the denimslope package's tcltest suite |
-| python3 with pytest | 3.11 or later | the tests |
+| python3 with venv | 3.11 or later | the tests, from a virtual environment in build/venv |
 | signoff | installed | the project's sign-off |
 
 The kit is sky130A under $PDK_ROOT, which the Makefile takes as /opt/pdk where it is unset.
 
-signoff judges what the project has built and builds nothing itself. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, and the design is not signed off yet.
+signoff judges what the project has built and builds nothing itself. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but the design is not signed off. It means only that every item that failed is listed in signoff/pending, so read the last line and not the exit code.
+
+After each run, build/signoff/shuntldo/spec/table.md gives every row of the specification with its figure, and .ci/run prints it after the sign-off. `make characterise` writes its own in build/signoff/shuntldo_full/spec/table.md.
 
 ## Running it
 
@@ -31,9 +33,9 @@ You run the tests with
 
     make test
 
-which builds the device tables and the netlists, then runs `python3 -m pytest -q tests`. That one run covers the pytest tests and the tcltest suite.
+which builds the device tables and the netlists, then runs `build/venv/bin/python3 -m pytest -q tests`. That one run covers the pytest tests and the tcltest suite.
 
-Each command does its own set-up. Both check that xschem, Magic, ngspice, netgen, KLayout, signoff and the kit are there, since no package installs them, and create the .xschem folder that xschem's batch mode needs in your HOME. `make test` also installs Debian's tcl where tclsh is missing and the Python packages of requirements.txt into the python3 that it runs. `make setup` does all of the set-up alone.
+Each command does its own set-up. Both check that xschem, Magic, ngspice, netgen, KLayout, signoff and the kit are there, since no package installs them, and create the .xschem folder that xschem's batch mode needs in your HOME. `make test` also installs Debian's tcl and python3-venv where they are missing. It then makes a virtual environment in build/venv from the first python3 on your PATH, or from the one that you name with `make test PYTHON=/path/to/python3`, and installs the Python packages of requirements.txt into it. Debian's own python3 is externally managed and takes no packages from pip, which is why the tests run from the venv. The venv stays between runs and is made again when that python3 changes, and `make clean` removes it with the rest of build. `make setup` does all of the set-up alone.
 
 The schematic build prints two lines of `tclvareval(): error executing ... can't read "simulate_bg"`. xschem 3.4.7 prints them in batch mode whenever it saves a changed schematic, with or without the project's xschemrc, and they do no harm.
 
@@ -54,13 +56,15 @@ A clean clone's `bash .ci/run` took 253 s on this machine's 8 cores (the run of 
 
 | Target | What it does |
 |---|---|
-| setup | installs the Debian and Python packages and checks the tools and the kit |
+| setup | installs the Debian packages, makes build/venv with the Python packages, and checks the tools and the kit |
+| python-packages | makes build/venv from python3 and installs requirements.txt into it |
 | tables | sweeps the devices with ngspice into build/tables, one process a core |
 | schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
 | layout | draws the layout from the sizes with Magic into build/gds |
 | signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
 | characterise | runs schematic and layout, then signoff on signoff/shuntldo_full.toml at all seven corners |
-| test | installs what the tests use, runs tables and schematic, then the pytest and tcltest suites |
+| test | installs what the tests use, runs tables and schematic, then the pytest and tcltest suites from build/venv |
+| clean | removes build, with the venv |
 
 ## Using the package
 
@@ -74,17 +78,25 @@ xschem loads it through xschem/xschemrc, and Magic through .magicrc, so start th
     xschem --rcfile xschem/xschemrc
     magic -rcfile .magicrc
 
+To run a script in xschem without a window, as `make schematic` does, give it -r as well as -q and -x:
+
+    xschem -r -q -x --rcfile xschem/xschemrc --script FILE
+
+-x runs without X, -q quits when the script ends and -r starts without tclreadline. Without -r and without a terminal, xschem runs the script but prints nothing, not even its errors, and exits 0. A Tcl error leaves the exit code at 0 even with -r, so a batch script catches its errors and exits 1 itself, as xschem/build.tcl does.
+
 ## Where things live
 
 | Folder | Contents |
 |---|---|
-| tcl/denimslope | the package (tables, sizing, compensation, shunt model, schematic and layout writers) |
-| specs | spec dicts |
-| sizes | generated sizes, committed |
+| tcl | build_tables.tcl, which `make tables` runs |
+| tcl/denimslope | the package, with the device tables, the sizes reader and the schematic and layout writers |
+| sizes | the sizes that the schematic and layout are drawn from, chosen by hand so far |
 | xschem | schematics, symbols and xschemrc |
 | layout | Magic Tcl generators |
 | benches | ngspice decks and their post-processing |
 | signoff | configuration, locked limits copy, pending list |
-| tests | pytest and tcltest, with tests/cases (own inputs), tests/fixtures (files from elsewhere) and tests/faults (patches) |
-| doc | user guide, datasheet and design review |
-| build | everything the make targets write, ignored by git |
+| tests | pytest and tcltest, with their own inputs in tests/cases |
+| doc | guides of the device tables, error_amp and the LDO loop study, and the design review |
+| build | everything the make targets write, with the venv, ignored by git |
+
+The plan adds the folder specs for the spec dicts, tests/fixtures for files from elsewhere and tests/faults for the patches of the planted faults, and modules for sizing, compensation and the shunt model to the package. None of them exists yet, and neither does the datasheet.
