@@ -19,7 +19,7 @@ The kit is sky130A under $PDK_ROOT, which the Makefile takes as /opt/pdk where i
 
 signoff judges what the project has built and builds nothing itself. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but the design is not signed off. It means only that every item that failed is listed in signoff/pending, so read the last line and not the exit code.
 
-After each run, build/signoff/shuntldo/spec/table.md gives every row of the specification with its figure, and .ci/run prints it after the sign-off. `make characterise` writes its own in build/signoff/shuntldo_full/spec/table.md.
+After each run, build/signoff/shuntldo/spec/table.md gives every row of the specification with its limit, its worst figure, where that fell and whether the row is met, or says that the row was not measured. .ci/run prints it after the sign-off. `make characterise` writes its own in build/signoff/shuntldo_full/spec/table.md.
 
 ## Running it
 
