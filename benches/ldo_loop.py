@@ -4,11 +4,18 @@
 # and sample, in the run folder $SIGNOFF_DIR. It places error_amp from
 # $SIGNOFF_NETLIST into the LDO half of benches/ldo_half.spice, breaks the
 # loop at FB with a Tian probe, and finds every unity-gain crossing at each
-# C_L and load of that VIN with the finder of benches/crossings.py. Each
-# round of refinement is one ngspice run over every point that still needs
-# points. It prints pm_deg, the least margin over all crossings, and
-# crossover_mhz, the highest crossing, for every point. A failed ngspice
-# run or an undecided loop exits non-zero, which voids the run.
+# C_L and load with the finder of benches/crossings.py.
+#
+# The C_L and load of the worst point are searched, not only sampled. The
+# bench runs a grid of C_L and loads, then refines around every local least
+# of the grid with the search of benches/range_search.py, each refined point
+# a full crossing search. A batch is the set of points that one step of the
+# search asks for, and each round of a batch's crossing search is one
+# ngspice run over every point of the batch that still needs AC points. It
+# prints pm_deg, the least margin over all crossings, and crossover_mhz, the
+# highest crossing, for every grid and refined point. A failed ngspice run,
+# an undecided loop or an unsettled search exits non-zero, which voids the
+# run.
 
 import math
 import os
@@ -18,19 +25,25 @@ import sys
 from pathlib import Path
 
 from crossings import Band, Finder, LoopError, read_wrdata, tian
+from range_search import Axis, Search, SearchError
 
 ROOT = Path(__file__).resolve().parent.parent
 HALF = ROOT / "benches" / "ldo_half.spice"
 
-# Points of the sweep
-CAPACITORS = ["100p", "1n", "10n", "100n", "300n"]
-COARSE = [Band(1.0, 1e9, 100, "dec")]
+# C_L grid, four points a decade from 100 pF and the range's end at 300 nF
+CAPACITORS = [100e-12 * 10 ** (index / 4) for index in range(14)] + [300e-9]
 
-# Load range min(15 mA, Iin - 2 mA)
-# VIN below 1.5 V is the low end of the trimmed line, Iin 10 mA.
+# Load grid up to min(15 mA, Iin - 2 mA)
+# MP carries the load and the divider's 10 uA, and that current changes by a
+# factor of two or less between neighbouring loads. VIN below 1.5 V is the
+# low end of the trimmed line, Iin 10 mA.
 LOW_END_VIN = 1.5
-LOADS_LOW_END = ["0", "1m", "8m"]
-LOADS_HIGH_END = ["0", "1m", "15m"]
+LOADS_BELOW_5MA = [0.0, 10e-6, 30e-6, 70e-6, 150e-6, 300e-6, 600e-6, 1.2e-3, 2.4e-3, 4.8e-3]
+LOADS_LOW_END = LOADS_BELOW_5MA + [8e-3]
+LOADS_HIGH_END = LOADS_BELOW_5MA + [9.6e-3, 15e-3]
+
+# Coarse sweep of every point
+COARSE = [Band(1.0, 1e9, 100, "dec")]
 
 # Divider of ldo_half.spice, for the expected double zero
 FEEDBACK = 0.75
@@ -74,22 +87,35 @@ def spice_number(text):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
-# Points of one run
-def points(environment):
-    """Return the (C_L, load) pairs of the run, as SPICE numbers
+# Write a value with its SPICE prefix
+def spice_text(value):
+    """Return a value with four digits and a prefix, such as 177.8p"""
+    if value == 0:
+        return "0"
+    for prefix, scale in (("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12)):
+        if abs(value) >= scale * (1 - 5e-5) and abs(value) < scale * 1000:
+            return f"{value / scale:.4g}{prefix}"
+    return f"{value:.4g}"
+
+
+# Axes of the run
+def axes(environment):
+    """Return the C_L and load axes of the run
 
     SIGNOFF_VIN chooses the load range. SIGNOFF_CL and SIGNOFF_LOAD, which a
-    row's at or `signoff sim --at` may set, narrow the sweep to one value.
+    row's at or `signoff sim --at` may set, fix that axis at one value, and
+    the search then runs along the other.
     """
     if "SIGNOFF_VIN" not in environment:
         raise BenchError("SIGNOFF_VIN is not set: the bench needs a row with at = {vin = [...]}")
     vin = spice_number(environment["SIGNOFF_VIN"])
     loads = LOADS_LOW_END if vin < LOW_END_VIN else LOADS_HIGH_END
-    capacitors = [environment["SIGNOFF_CL"]] if "SIGNOFF_CL" in environment else CAPACITORS
-    loads = [environment["SIGNOFF_LOAD"]] if "SIGNOFF_LOAD" in environment else loads
-    for value in (*capacitors, *loads):
-        spice_number(value)
-    return [(capacitor, load) for capacitor in capacitors for load in loads]
+    capacitors = [spice_number(environment["SIGNOFF_CL"])] if "SIGNOFF_CL" in environment else CAPACITORS
+    loads = [spice_number(environment["SIGNOFF_LOAD"])] if "SIGNOFF_LOAD" in environment else loads
+    try:
+        return [Axis("C_L", capacitors), Axis("load", loads)]
+    except SearchError as error:
+        raise BenchError(str(error)) from None
 
 
 # Expected double zero
@@ -98,14 +124,14 @@ def double_zero_hz(values, capacitor):
     resistor = abs(values["rs_volt"] / values["id_replica"])
     output = 1 / (values["gds_replica"] + 1 / (resistor + 1 / values["gm_follower"]))
     constant = values["gm_replica"] * output * values["cs_farad"] * DIVIDER_PARALLEL
-    return math.sqrt(FEEDBACK * values["gm_pass"] / (constant * spice_number(capacitor))) / (2 * math.pi)
+    return math.sqrt(FEEDBACK * values["gm_pass"] / (constant * capacitor)) / (2 * math.pi)
 
 
 # Write one round's deck
-def deck(round_number, work, header, netlist):
+def deck(stem, work, header, netlist):
     """Return the deck that sweeps every band of every point in work"""
     lines = [
-        f"ldo_loop round {round_number}",
+        f"ldo_loop {stem}",
         f'.include "{HALF}"',
         f'.include "{header}"',
         f'.include "{netlist}"',
@@ -126,28 +152,28 @@ def deck(round_number, work, header, netlist):
         "set num_threads=1",
     ]
     for index, (capacitor, load), bands, first in work:
-        lines += [f"alter cload = {capacitor}", f"alter iload dc = {load}"]
+        lines += [f"alter cload = {capacitor:.9g}", f"alter iload dc = {load:.9g}"]
         if first:
             lines += ["op"]
             for name, expression in OPERATING_POINT.items():
                 lines += [f"let {name} = {expression}", f'echo "point {index} {name} $&{name}"']
         for number, band in enumerate(bands):
-            stem = f"round{round_number}_point{index}_band{number}"
+            band_stem = f"{stem}_point{index}_band{number}"
             for source, other, run in (("vprobe", "iprobe", "voltage"), ("iprobe", "vprobe", "current")):
                 lines += [f"alter {source} acmag=1", f"alter {other} acmag=0", band.command(),
-                          f"wrdata {stem}_{run}.txt v(fb) v(divided) i(vprobe)"]
+                          f"wrdata {band_stem}_{run}.txt v(fb) v(divided) i(vprobe)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # Run ngspice on one round
-def simulate(folder, round_number, work, header, netlist):
+def simulate(folder, stem, work, header, netlist):
     """Run one round and return {point index: operating-point values}"""
-    deck_path = folder / f"round{round_number}.sp"
-    log_path = folder / f"round{round_number}.log"
-    messages_path = folder / f"round{round_number}.messages"
-    deck_path.write_text(deck(round_number, work, header, netlist))
-    for old in folder.glob(f"round{round_number}_point*_band*.txt"):
+    deck_path = folder / f"{stem}.sp"
+    log_path = folder / f"{stem}.log"
+    messages_path = folder / f"{stem}.messages"
+    deck_path.write_text(deck(stem, work, header, netlist))
+    for old in folder.glob(f"{stem}_point*_band*.txt"):
         old.unlink()
 
     # Keep ngspice's messages apart, since they land inside printed lines
@@ -159,7 +185,7 @@ def simulate(folder, round_number, work, header, netlist):
     failed = [line.strip() for line in lines if FAILED.search(line)]
     if done.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed in round {round_number}: {reason}; see {log_path}")
+        raise BenchError(f"ngspice failed in {stem}: {reason}; see {log_path}")
 
     # Read the operating-point lines
     values = {}
@@ -178,24 +204,18 @@ def band_loop(folder, stem):
     return frequencies, tian(list(zip(*voltage)), list(zip(*current)))
 
 
-def main():
-    environment = os.environ
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in environment:
-            raise BenchError(f"{name} is not set: signoff runs this bench")
-    folder = Path(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    sweep = points(environment)
-    print(f"ldo_loop: VIN {environment['SIGNOFF_VIN']} V, {len(sweep)} points at corner "
-          f"{environment.get('SIGNOFF_CORNER', 'unnamed')}", flush=True)
+# Find the crossings of every point of a batch
+def measure(folder, batch, sweep, header, netlist):
+    """Return [(crossings, bias)] for each (C_L, load) of sweep, in its order"""
+    stem = f"batch{batch}_round"
 
     # Sweep the coarse bands and read each point's bias
     work = [(index, point, COARSE, True) for index, point in enumerate(sweep)]
-    bias = simulate(folder, 0, work, header, netlist)
+    bias = simulate(folder, f"{stem}0", work, header, netlist)
     finders, dense_bands = {}, {}
-    for index, (capacitor, load) in enumerate(sweep):
+    for index, (capacitor, _) in enumerate(sweep):
         if set(bias.get(index, {})) != set(OPERATING_POINT):
-            raise BenchError(f"round 0 printed no full operating point for point {index}")
+            raise BenchError(f"batch {batch} round 0 printed no full operating point for point {index}")
         zero = double_zero_hz(bias[index], capacitor)
         dense = Band(max(1.0, zero / DENSE_SPAN), min(1e9, zero * DENSE_SPAN), DENSE_POINTS, "dec")
         finders[index] = Finder(COARSE, [dense])
@@ -203,7 +223,7 @@ def main():
         # Hand on the coarse points, and keep the dense band for round 1
         dense_bands[index] = finders[index].pending()[len(COARSE):]
         for number in range(len(COARSE)):
-            finders[index].add(*band_loop(folder, f"round0_point{index}_band{number}"))
+            finders[index].add(*band_loop(folder, f"{stem}0_point{index}_band{number}"))
         bias[index]["zero_hz"] = zero
 
     # Refine every point until no point asks for more
@@ -217,27 +237,63 @@ def main():
         if not work:
             break
         round_number += 1
-        print(f"ldo_loop: round {round_number}, {sum(len(bands) for _, _, bands, _ in work)} bands "
-              f"over {len(work)} points", flush=True)
-        simulate(folder, round_number, work, header, netlist)
+        print(f"ldo_loop: batch {batch} round {round_number}, {sum(len(bands) for _, _, bands, _ in work)} "
+              f"bands over {len(work)} points", flush=True)
+        simulate(folder, f"{stem}{round_number}", work, header, netlist)
         for index, _, bands, _ in work:
             for number in range(len(bands)):
-                finders[index].add(*band_loop(folder, f"round{round_number}_point{index}_band{number}"))
+                finders[index].add(*band_loop(folder, f"{stem}{round_number}_point{index}_band{number}"))
+    return [(finders[index].crossings(), bias[index]) for index in range(len(sweep))]
 
-    # Print every point
-    for index, (capacitor, load) in enumerate(sweep):
-        found = finders[index].crossings()
-        least = min(found, key=lambda crossing: crossing.margin)
-        listed = ", ".join(f"{crossing.frequency / 1e6:.4g} MHz {crossing.margin:.1f} deg" for crossing in found)
-        print(f"ldo_loop: C_L {capacitor}, load {load}A, PG {bias[index]['pg_volt']:.3f} V, "
-              f"expected double zero {bias[index]['zero_hz'] / 1e6:.4g} MHz, crossings {listed}")
-        print(f"pm_deg = {least.margin:.3f}")
-        print(f"crossover_mhz = {found[-1].frequency / 1e6:.5g}", flush=True)
+
+# Print one point
+def report(kind, capacitor, load, found, bias):
+    """Print a point's crossings and figures, and return its least margin"""
+    least = min(crossing.margin for crossing in found)
+    listed = ", ".join(f"{crossing.frequency / 1e6:.4g} MHz {crossing.margin:.1f} deg" for crossing in found)
+    print(f"ldo_loop: {kind} point C_L {spice_text(capacitor)}F, load {spice_text(load)}A, "
+          f"PG {bias['pg_volt']:.3f} V, expected double zero {bias['zero_hz'] / 1e6:.4g} MHz, "
+          f"crossings {listed}")
+    print(f"pm_deg = {least:.3f}")
+    print(f"crossover_mhz = {found[-1].frequency / 1e6:.5g}", flush=True)
+    return least
+
+
+def main():
+    environment = os.environ
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in environment:
+            raise BenchError(f"{name} is not set: signoff runs this bench")
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    search = Search(axes(environment))
+    capacitors, loads = (len(axis.values) for axis in search.axes)
+    print(f"ldo_loop: VIN {environment['SIGNOFF_VIN']} V, grid of {capacitors} C_L by {loads} loads "
+          f"at corner {environment.get('SIGNOFF_CORNER', 'unnamed')}", flush=True)
+
+    # Run the grid, then each step of the walks
+    batch = 0
+    while requests := search.pending():
+        kind = "grid" if batch == 0 else "refined"
+        sweep = [search.values(position) for position in requests]
+        print(f"ldo_loop: batch {batch}, {len(sweep)} {kind} points", flush=True)
+        for position, (capacitor, load), (found, bias) in zip(
+                requests, sweep, measure(folder, batch, sweep, header, netlist)):
+            search.add(position, report(kind, capacitor, load, found, bias))
+        batch += 1
+
+    # Report the least point
+    position, least = search.least()
+    capacitor, load = search.values(position)
+    grid = len(search.grid())
+    print(f"ldo_loop: least margin {least:.3f} deg at C_L {spice_text(capacitor)}F, load {spice_text(load)}A, "
+          f"over {grid} grid and {len(search.points()) - grid} refined points, "
+          f"{len(search.walks)} walks", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, LoopError) as error:
+    except (BenchError, LoopError, SearchError) as error:
         print(f"ldo_loop failed: {error}", file=sys.stderr)
         sys.exit(1)

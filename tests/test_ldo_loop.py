@@ -6,6 +6,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,31 +40,54 @@ def test_spice_number_garbled(text):
 
 
 # Choose loads from VIN
-@pytest.mark.parametrize("vin, largest", [("1.352", "8m"), ("1.49", "8m"), ("1.51", "15m"), ("1.835", "15m")])
-def test_points_follow_vin(vin, largest):
-    print(f"VIN {vin} V runs loads up to {largest}A")
-    sweep = ldo_loop.points({"SIGNOFF_VIN": vin})
-    assert len(sweep) == 15
-    assert {load for _, load in sweep} == {"0", "1m", largest}
-    assert [capacitor for capacitor, _ in sweep[::3]] == ["100p", "1n", "10n", "100n", "300n"]
+@pytest.mark.parametrize("vin, largest", [("1.352", 8e-3), ("1.49", 8e-3), ("1.51", 15e-3), ("1.835", 15e-3)])
+def test_axes_follow_vin(vin, largest):
+    print(f"VIN {vin} V runs loads up to {largest * 1e3:g} mA")
+    capacitors, loads = ldo_loop.axes({"SIGNOFF_VIN": vin})
+    assert capacitors.values[0] == pytest.approx(100e-12) and capacitors.values[-1] == pytest.approx(300e-9)
+    assert loads.values[0] == 0 and loads.values[-1] == largest
 
 
-# Narrow the sweep to one point
-def test_points_narrowed():
-    print("SIGNOFF_CL and SIGNOFF_LOAD pick one point")
-    sweep = ldo_loop.points({"SIGNOFF_VIN": "1.835", "SIGNOFF_CL": "1n", "SIGNOFF_LOAD": "1m"})
-    assert sweep == [("1n", "1m")]
+# Space the grid so that a dip a factor of two wide has a grid point on it
+def test_grid_spacing():
+    print("C_L four a decade, MP's current doubling at most between loads")
+    for values in (ldo_loop.LOADS_LOW_END, ldo_loop.LOADS_HIGH_END):
+        currents = [load + 10e-6 for load in values]
+        ratios = [high / low for low, high in zip(currents, currents[1:])]
+        print(f"loads to {values[-1] * 1e3:g} mA, largest ratio {max(ratios):.3f}")
+        assert 1 < min(ratios) and max(ratios) <= 2.0
+    ratios = [high / low for low, high in zip(ldo_loop.CAPACITORS, ldo_loop.CAPACITORS[1:])]
+    assert 1 < min(ratios) and max(ratios) <= 10 ** 0.25 * (1 + 1e-12)
+
+
+# Narrow an axis to one value
+def test_axes_narrowed():
+    print("SIGNOFF_CL fixes C_L, SIGNOFF_LOAD fixes the load")
+    capacitors, loads = ldo_loop.axes({"SIGNOFF_VIN": "1.835", "SIGNOFF_CL": "1n"})
+    assert capacitors.values == (1e-9,) and len(loads.values) == len(ldo_loop.LOADS_HIGH_END)
+    capacitors, loads = ldo_loop.axes({"SIGNOFF_VIN": "1.835", "SIGNOFF_CL": "1n", "SIGNOFF_LOAD": "1m"})
+    assert capacitors.values == (1e-9,) and loads.values == (1e-3,)
 
 
 # Refuse a run without VIN or with a garbled capacitor
 @pytest.mark.parametrize("environment, message", [
     ({}, "SIGNOFF_VIN"),
     ({"SIGNOFF_VIN": "1.8", "SIGNOFF_CL": "big"}, "not a SPICE number"),
+    ({"SIGNOFF_VIN": "1.8", "SIGNOFF_LOAD": "nan"}, "not a SPICE number"),
 ])
-def test_points_refused(environment, message):
+def test_axes_refused(environment, message):
     print(f"refused: {message}")
     with pytest.raises(ldo_loop.BenchError, match=message):
-        ldo_loop.points(environment)
+        ldo_loop.axes(environment)
+
+
+# Write values with their prefixes
+@pytest.mark.parametrize("number, text", [(0.0, "0"), (100e-12, "100p"), (177.8279e-12, "177.8p"),
+                                          (1e-9, "1n"), (300e-9, "300n"), (2.5e-6, "2.5u"), (15e-3, "15m")])
+def test_spice_text(number, text):
+    print(f"{number!r} prints as {text}")
+    assert ldo_loop.spice_text(number) == text
+    assert ldo_loop.spice_number(text) == pytest.approx(number, rel=1e-3)
 
 
 # Expected double zero against a hand calculation
@@ -75,16 +99,17 @@ def test_double_zero_by_hand():
     # Ro = 234 kOhm || 8.59 kOhm = 8.285 kOhm, K = 169u 8285 1.7p 22.5k = 5.356e-8 s
     # omega_n = sqrt(0.75 18.06m / (5.356e-8 5.477n)) = 6.796e6 rad/s
     expected = 6.796e6 / (2 * math.pi)
-    assert ldo_loop.double_zero_hz(values, "5.477n") == pytest.approx(expected, rel=2e-3)
+    assert ldo_loop.double_zero_hz(values, 5.477e-9) == pytest.approx(expected, rel=2e-3)
 
 
 # Place both probe runs of each band in the deck
 def test_deck_probes_each_band():
     print("one point, two bands, operating point on the first round")
-    work = [(3, ("1n", "1m"), [Band(1.0, 10.0, 5, "dec"), Band(2.0, 3.0, 24)], True)]
-    text = ldo_loop.deck(2, work, "header.spice", "cells.spice")
+    work = [(3, (1e-9, 1e-3), [Band(1.0, 10.0, 5, "dec"), Band(2.0, 3.0, 24)], True)]
+    text = ldo_loop.deck("batch1_round2", work, "header.spice", "cells.spice")
     assert "Vprobe fb divided dc 0 ac 0" in text and "Iprobe 0 divided dc 0 ac 0" in text
-    assert text.count("wrdata round2_point3_band") == 4
+    assert text.count("wrdata batch1_round2_point3_band") == 4
+    assert "alter cload = 1e-09" in text and "alter iload dc = 0.001" in text
     assert "ac dec 5 1 10" in text and "ac lin 24 2 3" in text
     assert text.index(".include") < text.index('header.spice"')
     assert "echo \"point 3 gm_pass $&gm_pass\"" in text
@@ -97,16 +122,16 @@ def test_failed_ngspice_run(tmp_path):
     header.write_text("* no models\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt error_amp a b c d e f\nQbroken a b\n.ends\n")
-    work = [(0, ("100p", "0"), [Band(1.0, 10.0, 5, "dec")], True)]
+    work = [(0, (100e-12, 0.0), [Band(1.0, 10.0, 5, "dec")], True)]
     with pytest.raises(ldo_loop.BenchError, match="ngspice failed"):
-        ldo_loop.simulate(tmp_path, 0, work, header, netlist)
+        ldo_loop.simulate(tmp_path, "batch0_round0", work, header, netlist)
 
 
 # Fail a band whose AC output is missing
 def test_missing_band_output(tmp_path):
     print("a band with no wrdata files")
     with pytest.raises(LoopError, match="cannot read"):
-        ldo_loop.band_loop(tmp_path, "round1_point0_band0")
+        ldo_loop.band_loop(tmp_path, "batch0_round1_point0_band0")
 
 
 # Fail a band whose two runs disagree on the frequencies
@@ -137,7 +162,7 @@ def test_tian_against_broken_loop():
     tian_pm = value(rows, "ldo_half_pm", "tt cl=100p load=0.0 vin=1.352")
     run = folder / "ldo_loop" / "tt_cl_100p_load_0.0_vin_1.352"
     log = (run / "command.log").read_text()
-    assert f"ac dec {ldo_loop.DENSE_POINTS} " in (run / "round1.sp").read_text()
+    assert f"ac dec {ldo_loop.DENSE_POINTS} " in (run / "batch0_round1.sp").read_text()
     tian_mhz = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("crossover_mhz = ")]
     _, rows = simulate(CHECKS, "ldo_loop_broken", "tt")
     broken_pm = value(rows, "check_broken_pm", "tt cl=100p load=0 vin=1.352")
@@ -145,3 +170,40 @@ def test_tian_against_broken_loop():
     print(f"Tian {tian_pm:.3f} deg at {tian_mhz} MHz, broken loop {broken_pm:.3f} deg at {broken_mhz:.4g} MHz")
     assert abs(tian_pm - broken_pm) < 2
     assert len(tian_mhz) == 1 and tian_mhz[0] == pytest.approx(broken_mhz, rel=0.02)
+
+
+# Read every point that a run printed
+def printed_points(log):
+    """Return [(kind, C_L text, load text, pm_deg)] from a command log"""
+    points, lines = [], log.splitlines()
+    for number, line in enumerate(lines):
+        match = re.match(r"ldo_loop: (grid|refined) point C_L (\S+)F, load (\S+)A, ", line)
+        if match:
+            name, _, margin = lines[number + 1].partition(" = ")
+            assert name == "pm_deg", f"no pm_deg after {line}"
+            points.append((match[1], match[2], match[3], float(margin)))
+    return points
+
+
+# Walk along the load at one C_L, and rerun the least refined point alone
+def test_search_along_load():
+    print("tt, VIN 1.835 V, C_L 150 nF, loads searched")
+    folder, rows = simulate(SIGNOFF, "ldo_loop", "tt", ["vin=1.835", "cl=150n"], missed=True)
+    log = (folder / "ldo_loop" / "tt_cl_150n_vin_1.835" / "command.log").read_text()
+    points = printed_points(log)
+    grid = [point for point in points if point[0] == "grid"]
+    refined = [point for point in points if point[0] == "refined"]
+    least = min(margin for *_, margin in points)
+    print(f"{len(grid)} grid and {len(refined)} refined points, least {least:.3f} deg")
+    assert len(grid) == len(ldo_loop.LOADS_HIGH_END) and refined
+    assert log.count("pm_deg = ") == len(points)
+    assert re.search(rf"least margin {least:.3f} deg at C_L 150nF", log)
+    assert min(float(line["value"]) for line in rows if line["row"] == "ldo_half_pm") == pytest.approx(least, abs=1e-3)
+
+    # Rerun the least refined point as a point of its own
+    _, capacitor, load, margin = min(refined, key=lambda point: point[3])
+    assert load not in {ldo_loop.spice_text(value) for value in ldo_loop.LOADS_HIGH_END}
+    _, rows = simulate(SIGNOFF, "ldo_loop", "tt", ["vin=1.835", f"cl={capacitor}", f"load={load}"], missed=True)
+    alone = [float(line["value"]) for line in rows if line["row"] == "ldo_half_pm"]
+    print(f"refined point at load {load}A read {margin:.3f} deg, alone {alone} deg")
+    assert alone == [pytest.approx(margin, abs=0.05)]
