@@ -654,6 +654,41 @@ proc error_amp::draw_routes {} {
     }
 }
 
+# Remove the cell's GDS and Magic files
+#
+# The device cells are those that error_amp.mag uses, with any that Magic
+# holds now. They are named by their parameters, so another cell's layout
+# in build/mag may use one of them too and must then be drawn again.
+proc error_amp::remove_outputs {} {
+    set root [denimslope::root]
+    set gds [file join $root build gds error_amp.gds]
+    set mag [file join $root build mag error_amp.mag]
+    puts "error_amp: removing $gds and the cell's files in build/mag"
+
+    # Collect the device cells
+    set cells {}
+    if {[file isfile $mag]} {
+        set channel [open $mag r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^use\s+(\S+)} $line -> cellname]} {
+                lappend cells $cellname
+            }
+        }
+        close $channel
+    }
+    foreach cellname [cellname list allcells] {
+        if {[string match sky130_fd_pr__* $cellname]} {
+            lappend cells $cellname
+        }
+    }
+
+    # Delete the files
+    foreach cellname [lsort -unique $cells] {
+        file delete -force [file join $root build mag $cellname.mag]
+    }
+    file delete -force $mag $gds
+}
+
 # Build the cell and write it
 proc error_amp::build {} {
     variable units
@@ -662,6 +697,9 @@ proc error_amp::build {} {
     set ring_width $denimslope::layout::ring_width
     set root [denimslope::root]
     file mkdir [file join $root build mag] [file join $root build gds]
+
+    # Remove the old layout before the sizes are read
+    remove_outputs
 
     # Read the sizes and plan the units
     puts "error_amp: reading sizes"
@@ -720,9 +758,13 @@ proc error_amp::build {} {
         [expr {($x1 - $x0) * $scale}] [expr {($y1 - $y0) * $scale}]]
 }
 
+# Build, and leave no part of the layout when that fails
 if {[catch {error_amp::build} message options]} {
     puts stderr "error_amp: $message"
     puts stderr [dict get $options -errorinfo]
+    if {[catch {error_amp::remove_outputs} removal]} {
+        puts stderr "error_amp: $removal"
+    }
     exit 1
 }
 quit -noprompt

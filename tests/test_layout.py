@@ -44,9 +44,15 @@ def build_with(case, destination):
                     ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
     if case:
         (destination / "sizes" / "shuntldo.tcl").write_text(edited_sizes(case))
-    (destination / "build" / "gds").mkdir(parents=True)
-    (destination / "build" / "mag").mkdir(parents=True)
-    result = subprocess.run(BUILD, cwd=destination, stdin=subprocess.DEVNULL,
+    return run_generator(destination)
+
+
+def run_generator(project):
+    """Run the generator in a project folder as make layout does and return its result"""
+    (project / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    (project / "build" / "mag").mkdir(parents=True, exist_ok=True)
+    print("running:", " ".join(BUILD), "in", project)
+    result = subprocess.run(BUILD, cwd=project, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=TIMEOUT)
     print(result.stdout[-2000:])
     print(result.stderr[-2000:])

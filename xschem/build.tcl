@@ -11,6 +11,14 @@ if {[catch {
     set schematic [file join $root xschem error_amp.sch]
     set outdir [file join $root build netlist]
 
+    # Remove the old netlist first
+    #
+    # A build that fails from here on leaves no netlist, so that no bench
+    # runs one that the present sizes did not make.
+    set netlist [file join $outdir error_amp.spice]
+    puts "schematic: removing $netlist"
+    file delete -force $netlist
+
     # Read the sizes
     puts "schematic: reading sizes from $sizes_file"
     set sizes [denimslope::sizes::load $sizes_file]

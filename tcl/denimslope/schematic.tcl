@@ -90,6 +90,9 @@ proc denimslope::schematic::netlist {schematic outdir} {
     set cell [file rootname [file tail $schematic]]
     set path [file join $outdir $cell.spice]
 
+    # Remove the old netlist before anything can fail
+    file delete -force $path
+
     # Read the port order from the symbol
     set ports [symbol_pins [file rootname $schematic].sym]
 
@@ -101,7 +104,6 @@ proc denimslope::schematic::netlist {schematic outdir} {
     # xschem reads these options from global variables, so they are set for
     # this netlist only and then put back.
     file mkdir $outdir
-    file delete -force $path
     set options [list netlist_dir $outdir local_netlist_dir 0 top_is_subckt 1 \
             lvs_netlist 0 spiceprefix 1 split_files 0]
     set saved [dict create]
@@ -113,6 +115,9 @@ proc denimslope::schematic::netlist {schematic outdir} {
     }
     try {
         xschem netlist $cell.spice
+    } on error {message details} {
+        file delete -force $path
+        return -options $details $message
     } finally {
         foreach {variable value} $options {
             if {[dict exists $saved $variable]} {
@@ -123,8 +128,13 @@ proc denimslope::schematic::netlist {schematic outdir} {
         }
     }
 
-    # Check the written file
-    check_netlist $path $cell $ports
+    # Check the written file, and remove it if the check fails
+    try {
+        check_netlist $path $cell $ports
+    } on error {message details} {
+        file delete -force $path
+        return -options $details $message
+    }
     puts "schematic: wrote $path"
     return $path
 }
