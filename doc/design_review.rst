@@ -4,8 +4,8 @@ Design review
 The Shunt-LDO regulator holds VIN on the line Vin = Vofs + Reff * Iin with its
 shunt loop and regulates VOUT at 1.2 V with its LDO loop, as section "The
 regulator" of "Shunt-LDO and the denim-slope sizing tool" describes. "Design
-review of the Shunt-LDO plan" lists faults in that plan in three rounds,
-keyed DR1 to DR22, and the architecture now carries the fix for each. The
+review of the Shunt-LDO plan" lists faults in that plan in four rounds,
+keyed DR1 to DR28, and the architecture now carries the fix for each. The
 tables below give you, for each key, the failing case with its numbers, the
 fix, the test or run that covers it, and how far that coverage exists in this
 repository. The last table holds the cases of "Cases from a second review of
@@ -303,10 +303,117 @@ replace the LDO parts of DR7 and DR8.
        CS by AC
      - Not yet. It comes with the sizing engine and loopgain.
 
+The fourth round, "Fourth round: the input side, A2 and the shunt loop",
+reviewed the input side, the shunt amplifier A2 and the input-side benches
+with the kit's mismatch coefficients, and a second-method check of the LDO
+half's loop bench added DR28.
+
+.. list-table:: Faults of the input side, A2 and the shunt loop and their coverage
+   :header-rows: 1
+   :widths: 5 8 30 27 18 22
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - DR23
+     - critical
+     - ss, -40 C, Iin 10 mA, 8 mA of load. A 1:1000 pass replica of 7.5 um
+       by 0.5 um has 6.2 mV of threshold sigma, which moves the line by
+       26 mV sigma at a fixed load, where the slope trim never sees it. At
+       -1 sigma VIN is 1.326 V and PG near 0.07 V, and load_regulation
+       fails in about one part in six.
+     - Size the pass replica at about 1:125 to 1:150 and divide its current
+       down in 1.8 V mirrors. The engine takes the line offset's sigma from
+       the kit's coefficients and sizes MP at the lowest VIN less three sigma
+       of it. At 1:150 the sigma is 13.1 mV, so the offset may need a 27 C
+       trim.
+     - loadreg at ss_cold, Iin 10 mA, loads 0 to 8 mA, 40 mismatch samples,
+       printing VIN and PG, and slope's vofs_offset_mv at 8 mA over 40
+       samples
+     - Not yet. It comes with the sizing engine and the regulator benches.
+   * - DR24
+     - major
+     - reff_mc at ss_cold and ff_hot, loads 0 and 8 mA. A 1 to 1.5 um MN
+       replica has 9.5 to 11.6 mV of threshold sigma, which tilts the slope
+       by 4.7% sigma at no load and 8.1% at 8 mA, and the worst of 40
+       samples lands about 12% from 40 Ohm. Steps of 1.5% over -24% to +24%
+       need about 42 codes, more than five bits give.
+     - Build the MN replica at about 1:125 and divide its current down. The
+       engine sets the trim range from the res spread and three sigma of the
+       sense errors, and the bit count from range and step, six bits for
+       plus or minus 24%.
+     - slope at ss_cold and ff_hot, loads 0 and 8 mA, 40 samples, printing
+       each sample's code and both slopes
+     - Not yet. It comes with the sizing engine and the regulator benches.
+   * - DR25
+     - major
+     - pm_shunt at Iin 20 mA, no load, ss_cold, every C_in. The sense path's
+       local loop carries the shunt loop above a few MHz and crosses at
+       f_cs = b gm1 gm_s Reff / (2 pi C_SG). 2.8 MHz at the 1.2 mA floor
+       puts it near 26 MHz at 19 mA, where the poles of TAP, the mirror
+       inputs and the divider take 40 to 55 degrees. The shunt model holds
+       none of them.
+     - The shunt model and its sympy test hold the poles of TAP, the sink
+       and turnaround mirror inputs and A2's mirror. f_cs stays under a
+       third of the lowest of them at the largest shunt current, and at
+       2.8 MHz or more at the floor.
+     - shuntloop at ss_cold and ff_hot, Iin 20 mA with no load and 10 mA
+       with 8 mA, C_in 1 nF and 1 uF, and a constant-Iin transient at 20 mA
+       with no ringing on SG
+     - Not yet. It comes with the sizing engine and the regulator benches.
+   * - DR26
+     - major
+     - zeta_prediction at C_in 100 nF and 1 uF. With R_A' of 1 to 4 kOhm the
+       denominator's upper root lies 6%, 0.7% and 0.07% from z1 for zeta of
+       about 2, 6 and 20. Vin/Iin is then Reff/(1 + s Reff C_in), and a fit
+       returns its starting value or an arbitrary number.
+     - Fit Vin/Iin and I(MN)/Iin of the same sweep together, since the
+       second has the same denominator and no z1. The fit fails when refits
+       from 0.5 and 2 times the engine's zeta differ by more than 5%.
+     - A synthetic transfer with a 0.1% pole and zero pair fitted from
+       Vin/Iin alone, which must fail, and shuntloop at tt, Iin 20 mA, no
+       load, C_in 10 nF, 100 nF and 1 uF from both starting values
+     - Not yet. It comes with the regulator benches.
+   * - DR27
+     - major
+     - startup at ss_cold, Iin 20 mA, C_in 1 nF, C_L 300 nF, no load. When
+       MP cuts back VIN is 0.37 V under the line, and 20 mA into 1 nF closes
+       that gap in 18 ns. The linear lag of Reff C_in,min = 40 ns that DR9's
+       check assumes gives zeta 0.5, a peak about 0.29 V over the line, near
+       2.02 V, and a fall back by as much.
+     - MN reaches 90% of Iin - Ipass within the gap time, about 15 to 18 ns,
+       and the remaining lag is under Reff C_in,min / 4.5, about 9 ns. A2
+       gets a slew boost on SG that draws current only while TAP is far from
+       VOFS.
+     - startup at ss_cold and tt, Iin 10 and 20 mA, C_in 1 nF, C_L 300 nF,
+       no load, printing vin_peak_v, vin_dip_mv and the time from TAP
+       crossing VOFS to I(MN) at 90%
+     - Not yet. It comes with the sizing engine, A2 and the regulator
+       benches.
+   * - DR28
+     - major
+     - ldo_loop on the LDO half at tt and ff_hot, VIN 1.835 V. A probe with
+       a 1 GH and 1 F loop break and a dense AC sweep agreed with the bench
+       at its grid points to 0.001 degree, but found margins up to 8 degrees
+       lower between the five C_L and three loads, where the double zero's
+       notch crosses unity. The present worst point still binds, but once
+       the minimum pass current lifts it the grid cannot see the notch.
+     - The loop benches refine in C_L and load around the least grid points
+       until the margin stops falling, and take the least margin over that
+       search.
+     - A synthetic margin surface whose least value lies between grid
+       points, which the search must find, and ldo_loop at tt and ff_hot
+       compared with a dense grid
+     - Built with the search of ldo_loop; the lead fills in the figures.
+
 "Cases from a second review of the plan" found three more cases by reading
 the plan. Each held for the plan, and the architecture's section
-"Verification" now states its rule. None of the benches they name is built
-yet, so signoff/pending carries each rule beside the rows it bears on.
+"Verification" now states its rule. Only the rule of case 2 is built so
+far, in ldo_loop of the LDO half. signoff/pending carries each rule beside
+the regulator's rows that it bears on.
 
 .. list-table:: Cases from the second review of the plan
    :header-rows: 1
@@ -332,8 +439,10 @@ yet, so signoff/pending carries each rule beside the rows it bears on.
      - pm_deg is the least margin over all crossings, rising and falling,
        and a loop that never crosses fails. A test has three crossings with
        the worst first, then last.
-     - Not built yet. The pending rows of pm_ldo and pm_shunt carry the
-       rule, and the test comes with the crossing finder.
+     - Built for ldo_loop. test_three_crossings in tests/test_crossings.py
+       has the three crossings with the worst first, then last, and
+       test_no_crossing fails a loop that never crosses. The pending rows
+       of pm_ldo and pm_shunt carry the rule for the regulator's benches.
    * - 3
      - loadstep fixes only C_L. At ss_cold, Iin 12 mA, C_in 1 nF, a 16 ns
        lag of the shunt loop while MN gives up 9 mA sags VIN by up to
