@@ -6,6 +6,8 @@ LDO half load regulation
 * end (Iin 20 mA). The bench takes VIN below 1.5 V as the low end.
 
 * Defaults for a run by hand
+* Such a run loads the kit's ngspice start-up file, as section "The
+* benches" of the guide "LDO loop study" shows.
 .param vin = 1.352
 
 * Supply, reference and bias

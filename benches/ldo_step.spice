@@ -2,19 +2,23 @@ LDO half load step
 
 * A source holds VIN where the trimmed line puts it, and A1 closes the
 * LDO half of ldo_half.spice into C_L. The load steps from 1 to 10 mA in
-* 100 ns and back in 100 ns. Each level is held until VOUT has settled, and
-* dv_mv is printed once per edge.
+* 100 ns and back in 100 ns. Each level is held for a fixed time, by whose
+* end VOUT must have settled, and dv_mv is printed once per edge.
 
 * Defaults for a run by hand
+* Such a run loads the kit's ngspice start-up file, as section "The
+* benches" of the guide "LDO loop study" shows.
 .param vin = 1.428
 .param cl = 100p
 
 * Hold each load level for 4 us at 100 pF and 400 us at 300 nF
-* VOUT moves by 30 uV or less over the last quarter of each hold at the
-* three CI corners, on the schematic and the extracted netlist, as the
-* span figures show. Other values of C_L take one of the two holds unchecked.
+* The run starts from the DC operating point at 1 mA, so VOUT starts
+* settled. The first level is still held in full, since a loop that
+* oscillates or drifts away from that point needs the time to show it.
+* Row ldo_half_settled holds VOUT's span over the last quarter of each
+* hold. Other values of C_L take one of the two holds.
 .param hold = {cl < 1n ? 4u : 400u}
-.param t_rise = {hold/10}
+.param t_rise = {hold}
 .param t_fall = {t_rise + 100n + hold}
 .param t_stop = {t_fall + 100n + hold}
 
@@ -81,18 +85,19 @@ if -fall_droop_mv gt dv_mv
 end
 echo "dv_mv = $&dv_mv"
 
-* Check that VOUT has settled before each edge and at the end
-* Each span covers the last quarter of the time before that instant.
-let quarter = (t_fall - t_rise)/4
-let rise_tail = (time ge t_rise*3/4) * (time le t_rise)
+* Measure VOUT's span over the last quarter of each hold
+* The first level lasts one hold. span_uv is printed before the rising
+* edge, before the falling edge and at the end, in that order.
+let quarter = t_rise/4
+let rise_tail = (time ge t_rise - quarter) * (time le t_rise)
 let fall_tail = (time ge t_fall - quarter) * (time le t_fall)
 let end_tail = time ge t_stop - quarter
-let span_before_rise_uv = (vecmax(v(vout) - (1 - rise_tail)*10) - vecmin(v(vout) + (1 - rise_tail)*10))*1e6
-let span_before_fall_uv = (vecmax(v(vout) - (1 - fall_tail)*10) - vecmin(v(vout) + (1 - fall_tail)*10))*1e6
-let span_before_end_uv = (vecmax(v(vout) - (1 - end_tail)*10) - vecmin(v(vout) + (1 - end_tail)*10))*1e6
-echo "span_before_rise_uv = $&span_before_rise_uv"
-echo "span_before_fall_uv = $&span_before_fall_uv"
-echo "span_before_end_uv = $&span_before_end_uv"
+let span_uv = (vecmax(v(vout) - (1 - rise_tail)*10) - vecmin(v(vout) + (1 - rise_tail)*10))*1e6
+echo "span_uv = $&span_uv"
+let span_uv = (vecmax(v(vout) - (1 - fall_tail)*10) - vecmin(v(vout) + (1 - fall_tail)*10))*1e6
+echo "span_uv = $&span_uv"
+let span_uv = (vecmax(v(vout) - (1 - end_tail)*10) - vecmin(v(vout) + (1 - end_tail)*10))*1e6
+echo "span_uv = $&span_uv"
 .endc
 
 .end

@@ -485,7 +485,17 @@ Probes behind the starting sizes
 --------------------------------
 
 These ngspice runs, with ``set ngbehavior=hsa`` as signoff runs, chose the
-topology and the first sizes. The decks are in ``benches/probes``.
+topology and the first sizes. The decks are in ``benches/probes``. To run
+one again, you run ngspice in a folder that holds the kit's ngspice start-up
+file as .spiceinit, which sets ngbehavior=hsa as signoff does, for example
+from the project root
+
+    mkdir -p build/probes
+    cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit build/probes/.spiceinit
+    sed 's/CORNER/ss/;s/TEMP/-40/' benches/probes/diode_vgs.spice > build/probes/run.sp
+    cd build/probes && ngspice -b run.sp
+
+That run gives the row for ss, -40 C of the first table below.
 
 Gate-source voltage of diode-connected devices at 10 uA, W = 10 um,
 L = 1 um (``diode_vgs.spice``):

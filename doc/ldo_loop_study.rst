@@ -56,6 +56,9 @@ joins FB to the divider node, directly or through the probe.
      - 1.83 pF at tt
      - CS to the divider node
 
+MP, MC and MF carry the drain and source areas, perimeters and squares that
+xschem writes for the kit's symbols, from each one's W and nf.
+
 The divider is four equal units so that each sees the same voltage, which
 keeps the poly's voltage coefficient out of the 1:3 ratio. The bench supplies
 the rest, as ideal elements: VIN, VREF at 0.9 V, a 5 uA bias from VIN into
@@ -179,8 +182,8 @@ The benches
      - ldo_half_load_regulation, at most 10 mV
    * - ldo_step
      - load from 1 to 10 mA in 100 ns and back, C_L of 100 pF and 300 nF
-     - dv_mv on each edge, droop_mv, overshoot_mv, and VOUT's span before each edge
-     - ldo_half_load_step, at most 60 mV
+     - dv_mv on each edge, droop_mv, overshoot_mv, and span_uv, VOUT's span over the last quarter of each level
+     - ldo_half_load_step, at most 60 mV, and ldo_half_settled, at most 500 uV
 
 Each row of signoff/shuntldo_cells.toml names cell = "error_amp", so signoff
 runs the bench on A1's extracted netlist in ``make signoff``. You run one
@@ -192,11 +195,42 @@ and narrow it with ``--at vin=1.352 --at cl=100p --at load=0`` (one ``--at``
 for each parameter, since a comma makes a sweep). ``--at cs_side=...`` and
 ``--at rs_length=...`` reach the network's sizes in benches/ldo_half.spice.
 
+The decks of ldo_loadreg and ldo_step, and the case decks of tests/cases
+that follow them, give "Defaults for a run by hand" so that you can also run
+them in ngspice outside signoff. signoff runs every deck with the kit's
+ngspice start-up file, which sets ngbehavior=hsa, and a run by hand must
+load it too. ngspice looks for a start-up file named .spiceinit in the
+folder where it runs and then in your HOME, so copy the kit's file there
+under that name, with the LDO half, and add the models and A1's netlist
+after the deck's title line:
+
+    mkdir -p build/hand
+    cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit build/hand/.spiceinit
+    cp benches/ldo_half.spice build/hand/
+    sed "1a .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include ../netlist/error_amp.spice" benches/ldo_loadreg.spice > build/hand/ldo_loadreg.spice
+    cd build/hand && ngspice -b ldo_loadreg.spice
+
+A case deck runs the same way from build/hand, where its
+``../../benches/ldo_half.spice`` reaches the bench's copy. This run gave
+dv_mv of 5.1901 mV and VOUT of 1.19319 V at no load, the same as ``signoff
+sim signoff/shuntldo.toml ldo_loadreg --schematic --corner tt --at
+vin=1.352``. With ``ngspice -n``, which skips .spiceinit, it gave 6.0618 mV
+and 1.19632 V.
+
 ldo_step holds each level for 4 us at 100 pF and 400 us at 300 nF, and its
-largest time step is 2 ns, 50 points along each ramp. VOUT's span over the
-last quarter before each edge stayed within 30 uV at every point of the
-seven corners, and a 1 ns step changed dv_mv by 0.08 mV or less at three
-points.
+largest time step is 2 ns, 50 points along each ramp. The run starts from
+the DC operating point at 1 mA, where VOUT is settled, and the first level
+is still held in full, so that a loop that oscillates or drifts away from
+that point has the time to show it before the rising edge. Row
+ldo_half_settled, the project's own, holds VOUT's span over the last quarter
+of each level to 500 uV, since each edge's dv_mv is read against that
+level. ``signoff sim signoff/shuntldo.toml ldo_step --schematic --corner C``
+gave at most 2.7 uV at tt, 27.8 uV at ss_cold and 0.22 uV at ff_hot, each
+at 300 nF and VIN 1.835 V, and the same runs on the extracted netlist 2.8,
+29.9 and 0.19 uV. The full first hold made each 300 nF point about 40%
+longer, 41 s against 28 to 30 s alone on the schematic at tt, and 114 s
+against 80 s after extraction at 1.835 V. A 1 ns step changed dv_mv by
+0.08 mV or less at three points.
 
 The crossing finder
 -------------------

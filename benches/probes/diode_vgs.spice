@@ -1,8 +1,12 @@
 Gate-source voltage of diode-connected devices at 10 uA
 
-* Run from this folder with a corner and temperature, for example
-*   sed 's/CORNER/ss/;s/TEMP/-40/' diode_vgs.spice > run.sp && ngspice -b run.sp
-* with `set ngbehavior=hsa` in .spiceinit. Each device is W = 10 um, L = 1 um.
+* Run with a corner and temperature in a folder that holds the kit's
+* ngspice start-up file as .spiceinit, for example from the project root
+*   mkdir -p build/probes
+*   cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit build/probes/.spiceinit
+*   sed 's/CORNER/ss/;s/TEMP/-40/' benches/probes/diode_vgs.spice > build/probes/run.sp
+*   cd build/probes && ngspice -b run.sp
+* Each device is W = 10 um, L = 1 um.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .option temp=TEMP

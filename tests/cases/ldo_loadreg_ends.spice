@@ -4,6 +4,8 @@ LDO half load regulation at its two ends
 * and at the end of the load range, give VOUT's change without the sweep.
 
 * Defaults for a run by hand
+* Such a run loads the kit's ngspice start-up file, as section "The
+* benches" of the guide "LDO loop study" shows.
 .param vin = 1.352
 
 * Supply, reference and bias

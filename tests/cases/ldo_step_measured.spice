@@ -4,15 +4,15 @@ LDO half load step by measure
 * before each edge and the least and greatest VOUT after it.
 
 * Defaults for a run by hand
+* Such a run loads the kit's ngspice start-up file, as section "The
+* benches" of the guide "LDO loop study" shows.
 .param vin = 1.428
 .param cl = 100p
 
-* Hold each load level for 4 us at 100 pF and 400 us at 300 nF
-* VOUT moves by 30 uV or less over the last quarter of each hold at the
-* three CI corners, on the schematic and the extracted netlist, as the
-* span figures show. Other values of C_L take one of the two holds unchecked.
+* Hold each load level for 4 us at 100 pF and 400 us at 300 nF, as the
+* bench does
 .param hold = {cl < 1n ? 4u : 400u}
-.param t_rise = {hold/10}
+.param t_rise = {hold}
 .param t_fall = {t_rise + 100n + hold}
 .param t_stop = {t_fall + 100n + hold}
 
