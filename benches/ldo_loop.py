@@ -162,6 +162,9 @@ def deck(stem, work, header, netlist):
             for source, other, run in (("vprobe", "iprobe", "voltage"), ("iprobe", "vprobe", "current")):
                 lines += [f"alter {source} acmag=1", f"alter {other} acmag=0", band.command(),
                           f"wrdata {band_stem}_{run}.txt v(fb) v(divided) i(vprobe)"]
+
+            # Drop the written plots, since ngspice keeps every plot of a run in memory
+            lines += ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

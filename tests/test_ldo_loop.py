@@ -110,6 +110,7 @@ def test_deck_probes_each_band():
     assert "Vprobe fb divided dc 0 ac 0" in text and "Iprobe 0 divided dc 0 ac 0" in text
     assert text.count("wrdata batch1_round2_point3_band") == 4
     assert "alter cload = 1e-09" in text and "alter iload dc = 0.001" in text
+    assert text.count("destroy all") == 2
     assert "ac dec 5 1 10" in text and "ac lin 24 2 3" in text
     assert text.index(".include") < text.index('header.spice"')
     assert "echo \"point 3 gm_pass $&gm_pass\"" in text
