@@ -285,7 +285,11 @@ def main():
             search.add(position, report(kind, capacitor, load, found, bias))
         batch += 1
 
-    # Report the least point
+    # Report where each walk ended and the least point
+    for walk in search.walks:
+        start, end = (search.values(position) for position in (walk.start, walk.centre))
+        print(f"ldo_loop: walk from C_L {spice_text(start[0])}F, load {spice_text(start[1])}A "
+              f"ended at C_L {spice_text(end[0])}F, load {spice_text(end[1])}A, {walk.figure:.3f} deg")
     position, least = search.least()
     capacitor, load = search.values(position)
     grid = len(search.grid())

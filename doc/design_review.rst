@@ -189,7 +189,7 @@ replace the LDO parts of DR7 and DR8.
      - LDO half at ss_cold, VIN 1.352 V, loads 0 to 8 mA, printing PG, and
        loadreg at the same point
      - Confirmed by ldo_loadreg of the LDO half (row
-       ldo_half_load_regulation): 28.1 mV after extraction at ss_cold,
+       ldo_half_load_regulation): 28.3 mV after extraction at ss_cold,
        1.352 V, PG 0.094 V at 8 mA, and 17.2 to 18.3 mV at ff_hot, where A1
        cannot turn MP below the divider's current. Pending. The regulator's
        loadreg comes with the regulator benches. The guide "LDO loop study" has the figures.
@@ -203,7 +203,7 @@ replace the LDO parts of DR7 and DR8.
      - LDO loop bench at C_L 100 pF and 300 nF, loads 0, 1, 8 and 15 mA, at
        ss_cold and ff_hot
      - Confirmed by ldo_loop (row ldo_half_pm) at tt, ss_cold and ff_hot
-       after extraction: 27.4 degrees at worst, at 100 pF and no load, where
+       after extraction: 27.2 degrees at worst, at 100 pF and no load, where
        Cs and Rs barely move it. Pending. The guide "LDO loop study" has the figures.
    * - DR14
      - critical
@@ -407,7 +407,13 @@ half's loop bench added DR28.
      - A synthetic margin surface whose least value lies between grid
        points, which the search must find, and ldo_loop at tt and ff_hot
        compared with a dense grid
-     - Built with the search of ldo_loop; the lead fills in the figures.
+     - Built. ldo_loop searches C_L and load around every local least of a
+       grid of 15 C_L and 11 or 12 loads, and tests/test_range_search.py
+       holds the search to synthetic surfaces. At tt, 1.835 V the notch
+       reads 36.9 degrees against 45.0 on the old grid, and at ff_hot the
+       worst moves from 32.9 to 30.7 degrees. A dense grid of 667 points
+       at tt and ff_hot read 0.04 and 0.07 degree above the search. The
+       guide "LDO loop study" has the figures.
 
 "Cases from a second review of the plan" found three more cases by reading
 the plan. Each held for the plan, and the architecture's section

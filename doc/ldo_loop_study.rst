@@ -110,7 +110,7 @@ omega_u0^2 / 2 for the zeros' frequency, and equation 2.1 is set to it.
 
 The operating point comes from ``signoff sim signoff/shuntldo.toml ldo_loop
 --schematic --corner tt --at vin=1.6 --at cl=5.477n --at load=1m``, whose
-round0.log prints the devices' values, and A1's transconductance from the
+batch0_round0.log prints the devices' values, and A1's transconductance from the
 56.9 MHz crossover into 5.3 pF of ``signoff sim signoff/shuntldo.toml
 error_amp_loop --schematic --corner tt --at vin=1.6``.
 
@@ -159,8 +159,9 @@ error_amp_loop --schematic --corner tt --at vin=1.6``.
 
 Because equation 2.1 reads 0.816 of omega_n, the true notch at that point sits
 at 1.09 times unity rather than 2. ldo_loop at that point gives one crossing,
-62.3 degrees at 37.2 MHz, and its own estimate of omega_n from the operating
-point is 1.083 MHz.
+60.8 degrees at 37.1 MHz, and its own estimate of omega_n from the operating
+point is 1.043 MHz. That run was made with the diffusion areas of MP, MC and
+MF, which left the operating point's values of the table within 0.1%.
 
 The benches
 -----------
@@ -173,8 +174,8 @@ The benches
      - Prints
      - Row, limit
    * - ldo_loop
-     - AC by a Tian probe at FB, C_L of 100 pF, 1 nF, 10 nF, 100 nF and 300 nF, loads 0, 1 mA and 8 or 15 mA
-     - pm_deg and crossover_mhz at each point
+     - AC by a Tian probe at FB over a grid of 15 C_L from 100 pF to 300 nF and 11 or 12 loads from 0 to 8 or 15 mA, then a search between the grid points around every local least
+     - pm_deg and crossover_mhz at each grid and refined point
      - ldo_half_pm, at least 45 deg
    * - ldo_loadreg
      - DC sweep of the load from 0 to 8 or 15 mA
@@ -192,7 +193,9 @@ bench alone on the schematic with, for example,
     signoff sim signoff/shuntldo.toml ldo_loop --schematic --corner ss_cold
 
 and narrow it with ``--at vin=1.352 --at cl=100p --at load=0`` (one ``--at``
-for each parameter, since a comma makes a sweep). ``--at cs_side=...`` and
+for each parameter, since a comma makes a sweep). In ldo_loop a fixed
+``cl`` or ``load`` leaves that axis one value, and the search then runs along
+the other, so both together give one point. ``--at cs_side=...`` and
 ``--at rs_length=...`` reach the network's sizes in benches/ldo_half.spice.
 
 The decks of ldo_loadreg and ldo_step, and the case decks of tests/cases
@@ -272,134 +275,151 @@ files. tests/test_ldo_loop.py compares one point with the same loop broken by
 a 1 GH inductor and driven through a 1 F capacitor
 (tests/cases/ldo_loop_broken.spice). A second copy of A1, whose input sits on
 the divider node, loads that node as the first does in the closed loop.
-At tt, VIN 1.352 V, 100 pF and no load the two agree to 0.001 degrees (29.255
-degrees at 3.504 MHz). Without the second copy the broken loop reads 33.6
-degrees.
+At tt, VIN 1.352 V, 100 pF and no load the two agree to 0.001 degrees (29.067
+degrees at 3.477 MHz in the run of ``python3 -m pytest tests/test_ldo_loop.py``
+for the commit that searches C_L and load). Without the second copy the
+broken loop read 33.6 degrees, in a run made before MP, MC and MF carried
+their diffusion areas.
 
-Results after extraction
-------------------------
+The range search
+----------------
 
-The figures below come from ``signoff sim signoff/shuntldo.toml BENCH --corner
-C`` on the extracted netlist, the same runs that ``make signoff`` makes.
+The least margin of the LDO half can lie between the points of any fixed
+grid, where the double zero's notch crosses unity at one C_L and load
+(DR28). ldo_loop therefore searches C_L and load with
+benches/range_search.py instead of only sampling them.
 
-Phase margin in degrees, with the highest crossing in MHz in brackets. Full
-load is 8 mA at 1.352 V and 15 mA at 1.835 V.
+It first runs a grid of 15 C_L, four a decade from 100 pF with 300 nF as the
+last, and the loads below. MP carries the load and the divider's 10 uA, and
+that current changes by a factor of two or less between neighbouring loads.
+A dip a factor of two wide in C_L or in MP's current therefore always has a
+grid point on its slope.
 
 .. list-table::
    :header-rows: 1
 
-   * - C_L, load
-     - tt 1.352
-     - tt 1.835
-     - ss_cold 1.352
-     - ss_cold 1.835
-     - ff_hot 1.352
-     - ff_hot 1.835
-   * - 100 pF, 0
-     - 28.4 (3.51)
-     - **27.4** (3.73)
-     - 30.3 (4.26)
-     - **29.0** (4.64)
-     - 63.4 (1.49)
-     - 65.8 (1.47)
-   * - 100 pF, 1 mA
-     - 63.5 (32.1)
-     - 58.9 (35.5)
-     - 65.1 (35.8)
-     - 54.8 (43.9)
-     - 75.5 (19.0)
-     - 70.5 (21.0)
-   * - 100 pF, full
-     - 85.6 (31.3)
-     - 92.7 (38.7)
-     - 92.3 (15.6)
-     - 86.8 (54.3)
-     - 83.0 (22.9)
-     - 67.0 (16.9)
-   * - 1 nF, 0
-     - 81.4 (2.36)
-     - 82.9 (2.39)
-     - 75.8 (3.21)
-     - 76.2 (3.39)
-     - 84.2 (0.206)
-     - 84.8 (0.194)
-   * - 1 nF, 1 mA
-     - 60.9 (33.8)
-     - 57.8 (36.9)
-     - 61.4 (37.6)
-     - 52.7 (45.0)
-     - 74.4 (22.0)
-     - 72.0 (23.5)
-   * - 1 nF, full
-     - 62.7 (48.2)
-     - 54.1 (63.6)
-     - 86.6 (37.8)
-     - 51.8 (74.5)
-     - 68.9 (36.9)
-     - 62.7 (46.4)
-   * - 10 nF, 0
-     - 90.6 (2.40)
-     - 93.3 (2.40)
-     - 82.5 (3.23)
-     - 83.4 (3.41)
-     - 89.8 (0.0232)
-     - 89.8 (0.0214)
-   * - 10 nF, 1 mA
-     - 60.6 (33.9)
-     - 57.7 (37.0)
-     - 61.1 (37.7)
-     - 52.4 (45.1)
-     - 49.6 (22.2)
-     - 51.7 (23.7)
-   * - 10 nF, full
-     - 59.8 (48.7)
-     - 51.1 (64.0)
-     - 82.2 (39.1)
-     - 49.1 (74.9)
-     - 65.3 (37.5)
-     - 59.0 (47.1)
-   * - 100 nF, 0
-     - 89.1 (2.40)
-     - 89.6 (2.41)
-     - 83.1 (3.24)
-     - 84.1 (3.42)
-     - 90.7 (0.00235)
-     - 90.6 (0.00217)
-   * - 100 nF, 1 mA
-     - 60.6 (33.9)
-     - 45.1 (37.0)
-     - 61.0 (37.8)
-     - 52.4 (45.1)
-     - 58.5 (22.2)
-     - 61.3 (23.7)
-   * - 100 nF, full
-     - 59.6 (48.7)
-     - 50.9 (64.1)
-     - 81.8 (39.2)
-     - 48.8 (75.0)
-     - 64.9 (37.6)
-     - **32.8** (47.2)
-   * - 300 nF, 0
-     - 88.3 (2.40)
-     - 89.2 (2.41)
-     - 83.2 (3.24)
-     - 84.1 (3.42)
-     - 90.8 (0.000785)
-     - 90.6 (0.000723)
-   * - 300 nF, 1 mA
-     - 60.6 (33.9)
-     - 50.2 (37.0)
-     - 61.0 (37.8)
-     - 52.0 (45.1)
-     - 69.6 (22.2)
-     - 71.8 (23.7)
-   * - 300 nF, full
-     - 59.6 (48.7)
-     - 44.8 (64.1)
-     - 81.8 (39.2)
-     - 48.8 (75.0)
-     - 64.9 (37.6)
-     - **32.8** (47.2)
+   * - VIN
+     - Loads
+   * - below 1.5 V
+     - 0, 10, 30, 70, 150, 300 and 600 uA, 1.2, 2.4, 4.8 and 8 mA
+   * - 1.5 V and above
+     - the same to 4.8 mA, then 9.6 and 15 mA
+
+The search then starts a walk at every local least of the grid, a grid
+point whose margin is at or below that of each of its eight neighbours. A
+walk counts its position in grid cells, geometric between two positive grid
+values and linear between no load and 10 uA. It runs the points half a cell
+away along each axis and moves to the lowest of them if that is lower. After
+a fall of more than 0.2 degree it keeps its step, otherwise it halves it, and
+it ends when the step falls below a sixteenth of a cell. Each point is a full
+crossing search, and all the points that one step of the walks asks for run
+as one batch of ngspice runs.
+
+The bench prints each refined point like a grid point, marked "refined
+point", with its pm_deg and crossover_mhz, and signoff judges every one of
+them, so ldo_half_pm holds the least over the grid and all the walks. The
+last lines give where each walk started and ended, and the least point with
+the number of grid points, refined points and walks. A walk still falling
+after 40 steps, a margin that is not finite and a crossing search that fails
+each make the bench exit non-zero.
+
+tests/test_range_search.py holds the search to synthetic margin surfaces on
+the bench's own grid, each dip 8 degrees deep and a factor of two wide at
+half its depth: a dip off the grid on either side of a grid point along each
+axis, a least on the grid's corner, a dip on the last C_L between two loads,
+two dips of 8 and 5 degrees in both orders, and a walk along the load with
+C_L fixed. It finds each least within 0.05 degree of a fine scan, where the
+grid alone reads 2.6 to 5.0 degrees high. tests/test_ldo_loop.py runs the
+walk along the load at tt, VIN 1.835 V and 150 nF on the schematic, and runs
+its least refined point again as a point of its own. Both gave 37.193
+degrees at 3.394 mA.
+
+Results after extraction
+------------------------
+
+The figures below come from ``signoff sim signoff/shuntldo.toml ldo_loop``
+and ``signoff sim signoff/shuntldo.toml ldo_loadreg ldo_step`` on the
+extracted netlist at the three corners of CI,
+the same runs that ``make signoff`` makes, made for the commit that searches
+C_L and load, with MP, MC and MF carrying their diffusion areas.
+
+Phase margin, the least of each run over its grid and walks, with the point
+where it fell. The last two columns give the least among the points at C_L of
+1 nF and above, where the double zero's notch sets the margin. Each run
+searched 165 grid points at 1.352 V or 180 at 1.835 V, and 8 to 38 refined
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - Least
+     - At C_L, load
+     - Least from 1 nF
+     - At C_L, load
+   * - tt
+     - 1.352 V
+     - 28.2 deg
+     - 100 pF, no load
+     - 57.7 deg
+     - 300 nF, 4.60 mA
+   * - tt
+     - 1.835 V
+     - **27.2** deg
+     - 100 pF, no load
+     - 36.9 deg
+     - 159.6 nF, 3.39 mA
+   * - ss_cold
+     - 1.352 V
+     - 30.0 deg
+     - 100 pF, no load
+     - 57.0 deg
+     - 1 nF, 0.3 mA
+   * - ss_cold
+     - 1.835 V
+     - **28.6** deg
+     - 100 pF, no load
+     - 48.1 deg
+     - 300 nF, 15 mA
+   * - ff_hot
+     - 1.352 V
+     - 44.5 deg
+     - 31.6 nF, 1.93 mA
+     - 44.5 deg
+     - 31.6 nF, 1.93 mA
+   * - ff_hot
+     - 1.835 V
+     - **30.7** deg
+     - 124.1 nF, 9.19 mA
+     - 30.7 deg
+     - 124.1 nF, 9.19 mA
+
+The bench that the search replaced ran five C_L (100 pF, 1 nF, 10 nF,
+100 nF and 300 nF) and three loads (0, 1 mA and 8 or 15 mA) per VIN. Run
+from a copy of the project with that bench and the same LDO half and
+netlists, it gave the least margins below. At tt and ss_cold the least is
+the grid's own corner at 100 pF and no load, which both benches run. At
+ff_hot, and in the notch at tt, the least lies between the old grid points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Five C_L, three loads
+     - Searched
+   * - tt
+     - 27.2 deg at 1.835 V, 100 pF, no load
+     - 27.2 deg at the same point
+   * - tt, from 1 nF
+     - 45.0 deg at 1.835 V, 300 nF, 15 mA
+     - 36.9 deg at 1.835 V, 159.6 nF, 3.39 mA
+   * - ss_cold
+     - 28.6 deg at 1.835 V, 100 pF, no load
+     - 28.6 deg at the same point
+   * - ff_hot
+     - 32.9 deg at 1.835 V, 300 nF, 15 mA
+     - 30.7 deg at 1.835 V, 124.1 nF, 9.19 mA
 
 Load regulation, dv_mv with VOUT at no load and PG at both ends.
 
@@ -414,7 +434,7 @@ Load regulation, dv_mv with VOUT at no load and PG at both ends.
      - PG at full load
    * - tt
      - 1.352 V
-     - 5.11
+     - 5.13
      - 1.1932 V
      - 0.630 V
      - 0.250 V
@@ -426,19 +446,19 @@ Load regulation, dv_mv with VOUT at no load and PG at both ends.
      - 0.701 V
    * - ss_cold
      - 1.352 V
-     - **28.13**
+     - **28.31**
      - 1.1925 V
      - 0.407 V
      - 0.094 V
    * - ss_cold
      - 1.835 V
-     - 1.55
+     - 1.56
      - 1.1983 V
      - 0.906 V
-     - 0.546 V
+     - 0.545 V
    * - ff_hot
      - 1.352 V
-     - **17.22**
+     - **17.23**
      - 1.2050 V
      - 0.932 V
      - 0.455 V
@@ -464,18 +484,18 @@ excursion is a droop at every point.
      - 300 nF, 1.428 V
      - 300 nF, 1.835 V
    * - tt
-     - 288.4 / 197.4
-     - 289.5 / 202.3
+     - 288.3 / 197.5
+     - 289.4 / 201.7
      - 24.3 / 20.2
-     - 23.6 / 19.3
+     - 23.7 / 19.3
    * - ss_cold
-     - 289.0 / 206.5
-     - 288.3 / 200.8
-     - 25.3 / 22.7
+     - 289.3 / 206.7
+     - 288.7 / 200.4
+     - 25.3 / 22.8
      - 23.8 / 19.7
    * - ff_hot
-     - **302.5** / 197.3
-     - 302.1 / 212.0
+     - **302.3** / 197.4
+     - 301.9 / 211.4
      - 24.9 / 20.2
      - 24.3 / 19.4
 
@@ -483,8 +503,9 @@ The other four corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make characterise`` adds tt_cold, tt_hot, ss_hot and ff_cold. The figures
-below come from ``signoff sim signoff/shuntldo_full.toml BENCH --corner C`` on
-the extracted netlist, one bench and corner at a time.
+below come from the same two commands on signoff/shuntldo_full.toml with
+``--corner tt_cold,tt_hot,ss_hot,ff_cold``, on the extracted netlist and for
+the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -495,28 +516,30 @@ the extracted netlist, one bench and corner at a time.
      - Step at 100 pF, worst edge
      - Step at 300 nF, worst edge
    * - tt_cold
-     - 31.0 deg, 1.835 V, 100 pF, no load
-     - **10.76** / 1.63 mV
-     - 247.7 mV
-     - 22.4 mV
+     - 30.7 deg, 1.835 V, 100 pF, no load
+     - **10.83** / 1.64 mV
+     - 248.0 mV
+     - 22.5 mV
    * - tt_hot
-     - 39.9 deg, 1.835 V, 300 nF, 15 mA
-     - **11.50** / **10.99** mV
-     - 352.8 mV
+     - 36.8 deg, 1.835 V, 165.5 nF, 7.09 mA
+     - **11.51** / **10.99** mV
+     - 352.6 mV
      - 27.4 mV
    * - ss_hot
-     - 40.7 deg, 1.835 V, 100 pF, no load
-     - 9.45 / 7.55 mV
-     - **405.9** mV
+     - 38.9 deg, 1.835 V, 100 pF, 5 uA
+     - 9.47 / 7.56 mV
+     - **406.2** mV
      - 30.0 mV
    * - ff_cold
-     - 31.9 deg, 1.835 V, 100 pF, no load
-     - 4.88 / 1.40 mV
-     - 208.6 mV
+     - 31.6 deg, 1.835 V, 100 pF, no load
+     - 4.90 / 1.40 mV
+     - 208.8 mV
      - 19.9 mV
 
-Over all seven corners the worst points are 27.4 degrees (tt), 28.1 mV
-(ss_cold) and 405.9 mV (ss_hot, 1.835 V, 100 pF). The hot corners droop most,
+The least phase margins come from the search of ldo_loop. ff_cold's notch
+reads 32.5 degrees at 115.5 nF and 2.20 mA, close to its least at no load.
+Over all seven corners the worst points are 27.2 degrees (tt), 28.3 mV
+(ss_cold) and 406.2 mV (ss_hot, 1.835 V, 100 pF). The hot corners droop most,
 since A1's gm falls with its fixed bias.
 
 What sets the worst points
@@ -527,7 +550,7 @@ from runs of ldo_loop with ``--at cs_side`` and ``--at rs_length``, and from a
 rational fit of the Tian loop gain of those runs made from /tmp (the fit is
 not committed).
 
-Phase margin at 100 pF and no load (tt 27.4 degrees, ss_cold 29.0). MP
+Phase margin at 100 pF and no load (tt 27.2 degrees, ss_cold 28.6). MP
 carries only the divider's 10 uA, so gm1 is 0.23 mS. Below the crossing at
 3.5 to 4.6 MHz sit the output pole (18.6 kHz at tt, 1.835 V) and the PG pole
 (0.48 MHz, A1's output resistance of about 0.1 MOhm with MP's gate of 3.1 pF). The
@@ -535,17 +558,23 @@ network's zeros are overdamped here. The lower one cancels the CS node's pole
 (0.22 MHz, Rs + 1/gm_MF of about 380 kOhm with Cs), and the upper one, near
 5 MHz, lies above the crossing. MP's gate-drain capacitance adds a
 right-half-plane zero at 26 MHz (gm1 over Cgd). Cs from a quarter to four times its size and
-Rs of 3.4 kOhm move this margin by at most 1 degree (27.4 to 28.3 degrees at
-tt, 1.835 V, schematic), so the network cannot mend it. gm1 at no load and
+Rs of 3.4 kOhm moved this margin by at most 1 degree (27.4 to 28.3 degrees at
+tt, 1.835 V, schematic, in runs made before MP, MC and MF carried their
+diffusion areas), so the network cannot mend it. gm1 at no load and
 the PG pole set it.
 
-Phase margin at 100 nF and 300 nF with 15 mA at ff_hot (32.8 degrees). This is
-the lower crossing of the double zero's notch, at 0.31 MHz for 300 nF. The fit
-gives the zeros a damping of 0.009 at 300 nF and 0.016 at 100 nF, and the
-notch dips through unity with the phase still near -150 degrees. The same
-mechanism gives 44.8 and 45.1 degrees at tt, 1.835 V.
+Phase margin in the double zero's notch (ff_hot 30.7 degrees at 124.1 nF and
+9.19 mA, tt 36.9 degrees at 159.6 nF and 3.39 mA, both at 1.835 V). This is
+the lower crossing of the notch, at 0.42 MHz at ff_hot and 0.29 MHz at tt,
+with the notch's upper crossing 9% and 6% above it and the highest crossing
+at 44 and 51 MHz. The fit of the earlier runs gave the zeros a damping of
+0.009 at 300 nF and 0.016 at 100 nF with 15 mA, and the notch dips through
+unity with the phase still near -150 degrees. How deep it dips depends on
+both C_L and the load, so its worst point lies between the grid points of
+five C_L and three loads, which read 32.9 degrees at ff_hot and 45.0 at
+tt.
 
-Load regulation at ss_cold, 1.352 V (28.1 mV). MP needs PG at 0.094 V for
+Load regulation at ss_cold, 1.352 V (28.3 mV). MP needs PG at 0.094 V for
 8 mA, where A1's pull-down stack is in triode and A1's gain collapses (DR12).
 At 1.835 V the same corner gives 1.55 mV, with PG at 0.546 V at 15 mA.
 
@@ -555,7 +584,7 @@ turn MP off. PG tops out at VIN - 0.40 V, where MP at ff, 125 C still carries
 10 uA. VOUT rises to 1.215 V at no load, and from 94 uA of load upward it
 moves only 6.5 mV. A minimum current through MP (DR17) removes this.
 
-Load step at 100 pF (288 to 303 mV at every corner). A run of ldo_step at tt,
+Load step at 100 pF (288 to 302 mV at every CI corner). A run of ldo_step at tt,
 1.428 V with FB, PG and CS saved (a copy of the deck under build/, not
 committed) shows why. VOUT bottoms at 0.906 V 45 ns into the ramp, while FB
 has moved at most 14 mV of the 216 mV that the divider would pass at DC. The
@@ -607,6 +636,10 @@ divider is not a parameter of benches/ldo_half.spice.
 The design review's second round
 --------------------------------
 
+The verdicts of this section come from the runs of the bench of five C_L and
+three loads, made before MP, MC and MF carried their diffusion areas. The
+searched figures above change none of them, and the next section adds DR28.
+
 DR12 is confirmed. ldo_loadreg at ss_cold, 1.352 V misses by 28.1 mV after
 extraction (29.5 mV on the schematic), with PG at 0.094 V at 8 mA. The benches
 add a second cause at ff_hot, where A1 cannot take PG high enough to hold MP
@@ -641,6 +674,43 @@ ff_hot (32.8 degrees) and the next at tt (44.8 degrees). The finder stays, as
 a design with more gain or less damping brings back the narrow notch, and its
 tests hold the case the review describes.
 
+The design review's fourth round
+--------------------------------
+
+DR28 is confirmed. The search finds the notch's worst point between the
+points of five C_L and three loads. At tt, 1.835 V it reads 36.9 degrees at
+159.6 nF and 3.39 mA, 8.1 degrees under the 45.0 of that grid, and at
+ff_hot, 1.835 V the row's worst moves from 32.9 to 30.7 degrees at
+124.1 nF and 9.19 mA. The no-load point at 100 pF still binds at tt and
+ss_cold.
+
+A dense grid checked the search at tt and ff_hot, VIN 1.835 V, each point a
+run of its own of ``signoff sim signoff/shuntldo.toml ldo_loop --corner
+tt,ff_hot --at vin=1.835 --at cl=... --at load=...`` on the extracted
+netlist, with both C_L and load fixed so that no walk ran. It held 29 C_L,
+eight a decade from 100 pF with 300 nF, and 23 loads, MP's current a factor
+of the square root of two apart from no load to 14.5 mA, with 15 mA, so 667
+points at each corner. It took 8.3 minutes on 8 cores beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1.835 V
+     - Dense grid
+     - Search
+   * - tt, least
+     - 27.2 deg at 100 pF, no load
+     - 27.2 deg at the same point
+   * - tt, from 1 nF
+     - 37.0 deg at 177.8 nF, 3.61 mA
+     - 36.9 deg at 159.6 nF, 3.39 mA
+   * - ff_hot, least
+     - 30.8 deg at 133.4 nF, 10.2 mA
+     - 30.7 deg at 124.1 nF, 9.19 mA
+
+The search reads 0.04 and 0.07 degree below the dense grid, whose points
+fall beside the least, with 206 and 218 points against 667.
+
 What is missed
 --------------
 
@@ -655,11 +725,11 @@ next steps of the study close them.
      - Worst after extraction (CI corners)
      - Limit
    * - ldo_half_pm
-     - 27.4 deg at tt, 1.835 V, 100 pF, no load
+     - 27.2 deg at tt, 1.835 V, 100 pF, no load, and 30.7 deg at ff_hot, 124.1 nF, 9.19 mA in the notch
      - 45 deg
    * - ldo_half_load_regulation
-     - 28.1 mV at ss_cold, 1.352 V
+     - 28.3 mV at ss_cold, 1.352 V
      - 10 mV
    * - ldo_half_load_step
-     - 302.5 mV at ff_hot, 1.428 V, 100 pF (405.9 mV at ss_hot over seven corners)
+     - 302.3 mV at ff_hot, 1.428 V, 100 pF (406.2 mV at ss_hot over seven corners)
      - 60 mV
