@@ -199,6 +199,8 @@ def test_search_along_load():
     assert len(grid) == len(ldo_loop.LOADS_HIGH_END) and refined
     assert log.count("pm_deg = ") == len(points)
     assert re.search(rf"least margin {least:.3f} deg at C_L 150nF", log)
+    ends = [float(figure) for figure in re.findall(r"(?m)^ldo_loop: walk from .* ended at .*, (\S+) deg$", log)]
+    assert ends and min(ends) == pytest.approx(least, abs=1e-3)
     assert min(float(line["value"]) for line in rows if line["row"] == "ldo_half_pm") == pytest.approx(least, abs=1e-3)
 
     # Rerun the least refined point as a point of its own
