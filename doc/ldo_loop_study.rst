@@ -319,9 +319,9 @@ The bench prints each refined point like a grid point, marked "refined
 point", with its pm_deg and crossover_mhz, and signoff judges every one of
 them, so ldo_half_pm holds the least over the grid and all the walks. The
 last lines give where each walk started and ended, and the least point with
-the number of grid points, refined points and walks. A walk still falling
-after 40 steps, a margin that is not finite and a crossing search that fails
-each make the bench exit non-zero.
+the number of grid points, refined points and walks. Walks that have not
+all ended after 40 rounds, a margin that is not finite and a crossing search
+that fails each make the bench exit non-zero.
 
 tests/test_range_search.py holds the search to synthetic margin surfaces on
 the bench's own grid, each dip 8 degrees deep and a factor of two wide at
@@ -329,7 +329,10 @@ half its depth: a dip off the grid on either side of a grid point along each
 axis, a least on the grid's corner, a dip on the last C_L between two loads,
 two dips of 8 and 5 degrees in both orders, and a walk along the load with
 C_L fixed. It finds each least within 0.05 degree of a fine scan, where the
-grid alone reads 2.6 to 5.0 degrees high. tests/test_ldo_loop.py runs the
+grid alone reads 2.6 to 5.0 degrees high. It keeps one case as a listed
+miss. A dip a factor of 1.3 wide, centred between the grid points of both
+axes, leaves under 0.1 degree at its nearest grid points, starts no walk, and
+is missed by 6.7 degrees. tests/test_ldo_loop.py runs the
 walk along the load at tt, VIN 1.835 V and 150 nF on the schematic, and runs
 its least refined point again as a point of its own. Both gave 37.193
 degrees at 3.394 mA.

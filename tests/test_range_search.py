@@ -4,7 +4,8 @@
 # the C_L and load grid of ldo_loop, whose least values are known: dips
 # between grid points, a least on the grid's edge and two dips of unequal
 # depth. Each dip is 8 degrees deep and a factor of two wide at half its
-# depth in C_L and in the pass device's current.
+# depth in C_L and in the pass device's current, but for the narrower dip
+# of the listed miss.
 
 import math
 import sys
@@ -25,20 +26,16 @@ LOADS = Axis("load", ldo_loop.LOADS_HIGH_END)
 # Divider current that MP carries at no load
 DIVIDER = 10e-6
 
-# Half width at half depth, a factor of the square root of two, in decades
-HALF_WIDTH = math.log10(2) / 2
-
-
 # Margin surface with dips
-def surface(dips, base=60.0):
+def surface(dips, base=60.0, width=2.0):
     """Return margin(C_L, load) of a gentle tilt and Gaussian dips
 
     Each dip is (C_L position, load position, depth), with its centre given
-    in grid cells of the two axes.
+    in grid cells of the two axes, and width is its factor at half depth.
     """
     centres = [(math.log10(CAPACITORS.value(u)), math.log10(LOADS.value(v) + DIVIDER), depth)
                for u, v, depth in dips]
-    sigma = HALF_WIDTH / math.sqrt(2 * math.log(2))
+    sigma = math.log10(width) / 2 / math.sqrt(2 * math.log(2))
 
     def margin(values):
         capacitor, load = values
@@ -91,6 +88,22 @@ def test_axis_refused(values, message):
     print(f"axis {values} is refused")
     with pytest.raises(SearchError, match=message):
         Axis("C_L", values)
+
+
+# Find a dip narrower than the grid's spacing
+# Listed miss: a dip a factor of 1.3 wide at half its depth, centred
+# between the grid points of both axes, leaves under 0.1 degree at the
+# nearest grid points, so no local least marks it and no walk starts there.
+# The grid is spaced for dips a factor of two wide.
+@pytest.mark.xfail(strict=True, reason="a dip narrower than the grid's spacing starts no walk")
+def test_narrow_dip_between_grid_points():
+    print("dip of 8 deg, a factor of 1.3 wide, at C_L position 6.5, load position 5.5")
+    margin = surface([(6.5, 5.5, 8.0)], width=1.3)
+    finder = search(margin, [CAPACITORS, LOADS])
+    _, least = finder.least()
+    expected = scanned_least(margin, 6.5, 5.5)
+    print(f"least {least:.3f} deg, scanned {expected:.3f}")
+    assert least < expected + 0.2
 
 
 # Find a dip between grid points, on either side and along either axis
