@@ -412,8 +412,9 @@ half's loop bench added DR28.
        holds the search to synthetic surfaces. At tt, 1.835 V the notch
        reads 36.9 degrees against 45.0 on the old grid, and at ff_hot the
        worst moves from 32.9 to 30.7 degrees. A dense grid of 667 points
-       at tt and ff_hot read 0.04 and 0.07 degree above the search. The
-       guide "LDO loop study" has the figures.
+       at tt and ff_hot read 0.04 and 0.07 degree above the search. Row
+       ldo_half_pm stays pending. The guide "LDO loop study" has the
+       figures.
 
 "Cases from a second review of the plan" found three more cases by reading
 the plan. Each held for the plan, and the architecture's section
