@@ -50,7 +50,7 @@ The regulator around them is not drawn yet. signoff/pending lists every row of t
 
 The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
 
-A clean clone's `bash .ci/run` took 253 s on this machine's 8 cores (the run of 2026-12-21 for the commit that added the LDO half benches). `make tables` took 62 s of it, the tests 81 s and `make signoff` about 110 s, of which the spec benches took 107 s, most of it ldo_step at 300 nF on the extracted netlist. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
+A clean clone's `bash .ci/run` took 449 s on this machine's 8 cores, and 1024 s with the same run held to two of them by `taskset -c 0,1` (the runs of 2026-12-22 for the commit whose loop bench searches C_L and load). On 8 cores `make tables` took 70 s of it, the tests 119 s and the spec benches of `make signoff` 249 s, against 107 s in the run of 2026-12-21, before the search and before ldo_step held its first level in full. Each of the six ldo_loop runs, three corners at two VIN, took 99 to 121 s for its grid of 165 or 180 points and 8 to 38 refined points, and each 300 nF point of ldo_step 117 to 132 s. On two cores the tables took 173 s, the tests 101 s and the spec benches 741 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
 
 ## Make targets
 
