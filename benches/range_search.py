@@ -179,6 +179,7 @@ class Search:
                     around.append(centre[:number] + (place,) + centre[number + 1:])
         return around
 
+    # Move a walk one step
     def move(self, walk, around):
         best = min(around, key=lambda position: self.figures[position], default=None)
         fall = 0.0

@@ -304,7 +304,7 @@ replace the LDO parts of DR7 and DR8.
      - Not yet. It comes with the sizing engine and loopgain.
 
 The fourth round, "Fourth round: the input side, A2 and the shunt loop",
-reviewed the input side, the shunt amplifier A2 and the input-side benches
+read the input side, the shunt amplifier A2 and the input-side benches
 with the kit's mismatch coefficients, and a second-method check of the LDO
 half's loop bench added DR28.
 

@@ -1,6 +1,6 @@
 # denim-slope
 
-denim-slope designs a Shunt-LDO regulator for serially powered front-end chips on SKY130. The regulator takes a constant input current Iin of 10 to 20 mA, regulates its output at 1.2 V, and holds its input on the line Vin = Vofs + Reff * Iin, so that chips placed in parallel share the current. denim-slope is a Tcl package that runs in xschem and Magic 8.3 and drives ngspice 45. It characterises the kit's devices, draws each cell's schematic and layout from one committed sizes file, and proves them with the project's sign-off. The sizes are chosen by hand so far. The sizing engine that is to compute them from the device tables is planned.
+denim-slope designs a Shunt-LDO regulator for serially powered front-end chips on SKY130. The regulator takes a constant input current Iin of 10 to 20 mA, regulates its output at 1.2 V, and holds its input on the line Vin = Vofs + Reff * Iin, so that chips placed in parallel share the current. denim-slope is a Tcl package that runs in xschem and Magic 8.3 and drives ngspice 45. It characterises the kit's devices, draws each cell's schematic and layout from one committed sizes file, and proves them with the project's sign-off. The sizes so far are starting sizes taken from the probes of the error amplifier guide. The sizing engine that is to compute them from the device tables is planned.
 
 ## Tools
 
@@ -90,7 +90,7 @@ To run a script in xschem without a window, as `make schematic` does, give it -r
 |---|---|
 | tcl | build_tables.tcl, which `make tables` runs |
 | tcl/denimslope | the package, with the device tables, the sizes reader and the schematic and layout writers |
-| sizes | the sizes that the schematic and layout are drawn from, chosen by hand so far |
+| sizes | the sizes that the schematic and layout are drawn from, starting sizes from the probes so far |
 | xschem | schematics, symbols and xschemrc |
 | layout | Magic Tcl generators |
 | benches | ngspice decks and their post-processing |
