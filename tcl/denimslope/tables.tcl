@@ -1,45 +1,61 @@
 # Device tables
 
 # The tables hold each device's operating point over a grid of length,
-# drain-source voltage and gate-source voltage, at one corner and one
-# temperature each. Voltages and currents are magnitudes, so a PMOS table
-# reads like an NMOS one. Every quantity is the device's own operating-point
-# value from ngspice, with the source and bulk tied together.
+# drain-source voltage and gate-source voltage, at one corner, one
+# temperature and one finger width each. Voltages and currents are
+# magnitudes, so a PMOS table reads like an NMOS one. Every quantity is the
+# device's own operating-point value from ngspice, with the source and bulk
+# tied together.
 
 namespace eval denimslope::tables {
     # Set the swept devices
     #
     # lengths are in um. vgs runs from 0 to the gate's rating and vds over
     # the regulator's bias points, each as start, stop and step in V.
+    # widths are the finger widths W/nf in um that the design draws, each
+    # swept as one finger with its own tables. The kit's models are binned
+    # in width, so no width stands for another.
+    #
+    # 2, 4 and 10 um nfet_01v8 and 2 and 8 um pfet_01v8_lvt fingers are
+    # error_amp's. MP and MC are 50 um pfet_g5v0d10v5 fingers. MCASN is a
+    # 10 um nfet_g5v0d10v5 finger, the finger that the engine gives MN and
+    # its replica. 5 um is every device's reference finger. 2, 5 and 8 um
+    # pfet_01v8 and 5 and 10 um pfet_g5v0d10v5 are for the shunt amplifier.
     variable devices {
         nfet_01v8 {
             model sky130_fd_pr__nfet_01v8 polarity n
             lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}
+            widths {2 4 5 10}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         pfet_01v8 {
             model sky130_fd_pr__pfet_01v8 polarity p
             lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}
+            widths {2 5 8}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         nfet_01v8_lvt {
             model sky130_fd_pr__nfet_01v8_lvt polarity n
             lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}
+            widths {5}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         pfet_01v8_lvt {
             model sky130_fd_pr__pfet_01v8_lvt polarity p
             lengths {0.35 0.5 0.75 1 1.5 2 3 4}
+            widths {2 5 8}
             vgs {0 1.8 0.01} vds {0.05 1.8 0.05}
         }
         nfet_g5v0d10v5 {
             model sky130_fd_pr__nfet_g5v0d10v5 polarity n
             lengths {0.5 0.6 0.75 1 1.5 2 3 4}
+            widths {5 10}
             vgs {0 5 0.025} vds {0.05 2.5 0.05}
         }
         pfet_g5v0d10v5 {
             model sky130_fd_pr__pfet_g5v0d10v5 polarity p
             lengths {0.5 0.6 0.75 1 1.5 2 3 4}
+            widths {5 10 50}
             vgs {0 5 0.025} vds {0.05 2.5 0.05}
         }
     }
@@ -48,13 +64,8 @@ namespace eval denimslope::tables {
     variable corners {tt ss ff}
     variable temperatures {-40 27 125}
 
-    # Set the kit and the swept device's finger
-    #
-    # Every table is of one finger of 5 um. ID/W and the capacitances per
-    # width hold for other widths only as far as the narrow-width effects
-    # allow.
+    # Set the kit
     variable kit sky130A
-    variable width 5
 
     # Name the columns of a table
     variable columns {l vds vgs id_w gm_id gds_id cgg_w cgd_w}
@@ -129,12 +140,41 @@ proc denimslope::tables::temperature_name {temperature} {
     return $temperature
 }
 
+# Return the finger widths of a device in um
+proc denimslope::tables::widths {name} {
+    return [dict get [device $name] widths]
+}
+
+# Check a finger width against a device's tables
+#
+# The kit's models are binned in width, so a width without tables is an
+# error and never the nearest width's table.
+proc denimslope::tables::check_width {name width} {
+    set widths [widths $name]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "finger width must be a positive number in um, not \"$width\""
+    }
+    foreach tabulated $widths {
+        if {abs($tabulated - $width) <= 1e-9 * $tabulated} {
+            return $tabulated
+        }
+    }
+    error "no tables of $name at finger width $width um (widths: [join $widths {, }] um)"
+}
+
+# Return a finger width as it appears in a file name
+#
+# A point would read as the start of the extension, so 0.42 becomes 0p42.
+proc denimslope::tables::width_name {width} {
+    return w[string map {. p} [format %g $width]]
+}
+
 # Return the path of one table
-proc denimslope::tables::path {device corner temperature {folder {}}} {
+proc denimslope::tables::path {device corner temperature width {folder {}}} {
     if {$folder eq {}} {
         set folder [folder]
     }
-    return [file join $folder $device-$corner-[temperature_name $temperature].tsv]
+    return [file join $folder $device-$corner-[temperature_name $temperature]-[width_name $width].tsv]
 }
 
 # Return the points of a sweep given as start, stop and step
@@ -182,16 +222,16 @@ proc denimslope::tables::options {defaults arguments} {
 # Build the tables
 #
 # Options are -kit, -folder, -jobs, -devices, -corners and -temperatures.
-# Each device, corner and temperature runs in its own ngspice process and
-# run folder, up to -jobs at once. A table is written only when its run
-# succeeded, and any failed run fails the build after the others finish.
+# Each device and corner runs in one ngspice process and run folder, which
+# loads the kit once and sweeps every length and finger width at each
+# temperature in turn. Up to -jobs processes run at once, the largest
+# first. A run's tables are written only when the whole run succeeded, and
+# any failed run fails the build after the others finish.
 proc denimslope::tables::build {args} {
     variable devices
     variable corners
     variable temperatures
     variable kit
-    variable running
-    variable finished
 
     # Read the options
     set options [options [dict create -kit $kit -folder [folder] -jobs {} \
@@ -207,42 +247,104 @@ proc denimslope::tables::build {args} {
     }
 
     # Check every request before anything runs
-    set library [library [dict get $options -kit]]
-    if {[auto_execok ngspice] eq {}} {
-        error "ngspice is not installed"
+    set kitname [dict get $options -kit]
+    set library [library $kitname]
+    set chosen [dict get $options -temperatures]
+    foreach temperature $chosen {
+        check_temperature $temperature
+    }
+    if {![llength $chosen]} {
+        error "no temperatures were asked for"
     }
     set queue {}
     foreach name [dict get $options -devices] {
-        device $name
+        set entry [device $name]
+        set size [expr {[llength [dict get $entry lengths]] * [llength [dict get $entry widths]] \
+            * [llength [points [dict get $entry vgs]]] * [llength [points [dict get $entry vds]]]}]
         foreach corner [dict get $options -corners] {
             check_corner $corner
-            foreach temperature [dict get $options -temperatures] {
-                check_temperature $temperature
-                lappend queue [list $name $corner $temperature]
+            set run $name-$corner
+            set tables {}
+            foreach temperature $chosen {
+                foreach width [dict get $entry widths] {
+                    lappend tables [path $name $corner $temperature $width $folder]
+                }
             }
+            set convert [list denimslope::tables::convert_run $name $corner $chosen $kitname $folder \
+                [file join $folder runs $run]]
+            lappend queue [list $size [dict create label "$name $corner" run $run \
+                deck [deck $name $corner $chosen $library [file join $folder runs $run]] \
+                clean $tables after $convert finish [list [namespace current]::present $tables]]]
         }
     }
     if {![llength $queue]} {
         error "no tables were asked for"
     }
 
-    # Run the sweeps
+    # Run the largest sweeps first
+    set count 0
+    foreach device [dict get $options -devices] {
+        incr count [expr {[llength [widths $device]] * [llength $chosen] * [llength [dict get $options -corners]]}]
+    }
+    puts "tables: $count tables of kit $kitname into $folder with $jobs workers"
+    set queue [lmap item [lsort -integer -decreasing -index 0 $queue] {lindex $item 1}]
+    run $queue $folder $jobs
+    return $count
+}
+
+# Run decks in ngspice, up to a number of workers at once
+#
+# Each job is a dict of label, the words of its progress line, run, the
+# name of its folder under FOLDER/runs, deck, the deck's text, and finish,
+# a command called with the run folder after ngspice exits 0, which returns
+# the files that it wrote. A job may add clean, files deleted before it
+# starts, and after, a Tcl script that a tclsh with this package runs in
+# the worker after ngspice, so that heavy conversions run in parallel.
+# Every job runs in an empty folder of its own with one ngspice thread. A
+# failed job fails the whole run after the others end, with one error that
+# names every failed job.
+proc denimslope::tables::run {jobs folder workers} {
+    variable running
+    variable finished
+
+    # Check the request
+    if {![string is entier -strict $workers] || $workers < 1} {
+        error "workers must be a positive whole number, not \"$workers\""
+    }
+    if {![llength $jobs]} {
+        error "no jobs to run"
+    }
+    if {[auto_execok ngspice] eq {}} {
+        error "ngspice is not installed"
+    }
+    foreach job $jobs {
+        foreach key {label run deck finish} {
+            if {![dict exists $job $key]} {
+                error "a job has no $key: $job"
+            }
+        }
+        if {[dict exists $job after] && [auto_execok tclsh] eq {}} {
+            error "tclsh is not installed"
+        }
+    }
+
+    # Run the jobs
     file mkdir [file join $folder runs]
-    set total [llength $queue]
+    set queue $jobs
+    set total [llength $jobs]
     set running [dict create]
     set finished {}
     set failures {}
     set done 0
     set started [now]
-    puts "tables: $total tables of kit [dict get $options -kit] into $folder with $jobs workers"
     while {[llength $queue] || [dict size $running]} {
         # Start runs while workers are free
-        while {[llength $queue] && [dict size $running] < $jobs} {
+        while {[llength $queue] && [dict size $running] < $workers} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            if {[catch {start $job $folder $library [dict get $options -kit]} message]} {
-                lappend failures "[join $job { }]: $message"
-                puts "tables: [join $job { }] failed to start: $message"
+            if {[catch {start $job $folder} message]} {
+                lappend failures "[dict get $job label]: $message"
+                puts "tables: [dict get $job label] failed to start: $message"
             }
         }
         if {![dict size $running]} {
@@ -253,12 +355,16 @@ proc denimslope::tables::build {args} {
         vwait [namespace current]::wake
         foreach {job failed message seconds} $finished {
             incr done
+            set label [dict get $job label]
             if {$failed} {
-                lappend failures "[join $job { }]: $message"
-                puts "tables: [join $job { }] failed after $seconds s ($done of $total): $message"
-            } else {
-                puts "tables: wrote [file tail $message] in $seconds s ($done of $total)"
+                lappend failures "$label: $message"
+                puts "tables: $label failed after $seconds s ($done of $total): $message"
+                continue
             }
+            foreach written $message {
+                puts "tables: wrote [file tail $written]"
+            }
+            puts "tables: $label done in $seconds s ($done of $total)"
         }
         set finished {}
     }
@@ -268,17 +374,19 @@ proc denimslope::tables::build {args} {
     if {[llength $failures]} {
         error "tables: [llength $failures] of $total runs failed:\n[join $failures \n]"
     }
-    puts "tables: $total tables in $seconds s"
+    puts "tables: $total runs in $seconds s"
     return $total
 }
 
 # Write one run's deck and start its ngspice
-proc denimslope::tables::start {job folder library kitname} {
+proc denimslope::tables::start {job folder} {
     variable running
-    lassign $job name corner temperature
 
-    # Make an empty run folder
-    set run [file join $folder runs [file rootname [file tail [path $name $corner $temperature]]]]
+    # Remove the job's old output and make an empty run folder
+    if {[dict exists $job clean]} {
+        file delete {*}[dict get $job clean]
+    }
+    set run [file join $folder runs [dict get $job run]]
     file delete -force $run
     file mkdir $run
 
@@ -286,20 +394,34 @@ proc denimslope::tables::start {job folder library kitname} {
     #
     # The start-up file sets the kit's compatibility mode before the deck is
     # read, as the kit's own spinit asks, and one thread.
-    write_file [file join $run deck.sp] [deck $name $corner $temperature $library [file join $run sweep.txt]]
+    write_file [file join $run deck.sp] [dict get $job deck]
     write_file [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-    # Start ngspice in the run folder
+    # Write the script that runs after ngspice
+    set command [list env SPICE_USERINIT_DIR=$run ngspice -b deck.sp]
+    if {[dict exists $job after]} {
+        write_file [file join $run after.tcl] [join [list \
+            "lappend auto_path [list [file join [denimslope::root] tcl]]" \
+            "package require denimslope" \
+            "if {\[catch {[dict get $job after]} message\]} {" \
+            "    puts stderr \$message" \
+            "    exit 1" \
+            "}" ""] \n]
+        set command [list env SPICE_USERINIT_DIR=$run sh -c {ngspice -b deck.sp && exec "$0" after.tcl} \
+            [lindex [auto_execok tclsh] 0]]
+    }
+
+    # Start the run in its folder
     set here [pwd]
     cd $run
     try {
-        set channel [open |[list env SPICE_USERINIT_DIR=$run ngspice -b deck.sp 2>@1] r]
+        set channel [open |[concat $command [list 2>@1]] r]
     } finally {
         cd $here
     }
     fconfigure $channel -blocking 0
     set log [open [file join $run ngspice.out] w]
-    dict set running $channel [list $job $run $folder $kitname [now] $log]
+    dict set running $channel [list $job $run [now] $log]
     fileevent $channel readable [list [namespace current]::ended $channel]
 }
 
@@ -310,28 +432,22 @@ proc denimslope::tables::ended {channel} {
     variable wake
 
     # Copy the output to the log until the pipe ends
-    lassign [dict get $running $channel] job run folder kitname started log
+    lassign [dict get $running $channel] job run started log
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
     }
     close $log
     dict unset running $channel
-    lassign $job name corner temperature
 
-    # Close it, which reports a non-zero exit
+    # Close it, which reports a non-zero exit, then finish the job
     fconfigure $channel -blocking 1
     set failed [catch {close $channel} message]
     if {$failed} {
-        set message "ngspice failed ($message), see [file join $run ngspice.out]"
+        set what [expr {[dict exists $job after] ? "ngspice or its conversion" : "ngspice"}]
+        set message "$what failed ($message), see [file join $run ngspice.out]"
     } else {
-        # Write the table from the sweep
-        set target [path $name $corner $temperature $folder]
-        set failed [catch {convert $name $corner $temperature $kitname \
-            [file join $run sweep.txt] $target} message]
-        if {!$failed} {
-            set message $target
-        }
+        set failed [catch {{*}[dict get $job finish] $run} message]
     }
     set seconds [format %.1f [expr {([now] - $started) / 1000.0}]]
     lappend finished $job $failed $message $seconds
@@ -345,44 +461,77 @@ proc denimslope::tables::write_file {path text} {
     close $channel
 }
 
-# Return the saved vector of one value of the device at one length
-proc denimslope::tables::vector {model index value} {
-    return "@m.xl$index.m$model\[$value\]"
+# Return the instance name of one length and width, by their indices from 1
+proc denimslope::tables::instance {length_index width_index} {
+    return xl${length_index}w$width_index
 }
 
-# Return the deck of one device, corner and temperature
+# Return the saved vector of one value of an instance
+proc denimslope::tables::vector {model instance value} {
+    return "@m.$instance.m$model\[$value\]"
+}
+
+# Return the written vectors of an instance
 #
-# One instance per length shares the gate and drain sources, and a nested
-# DC sweep runs the gate inside the drain. A PMOS is swept with negative
-# voltages on gate and drain.
-proc denimslope::tables::deck {name corner temperature library output} {
-    variable width
+# The gate capacitance and the gate-drain capacitance are summed in ngspice,
+# so each instance writes five vectors of the eight that it saves.
+proc denimslope::tables::written {model instance} {
+    return [list [vector $model $instance id] [vector $model $instance gm] \
+        [vector $model $instance gds] cgg_$instance cgd_$instance]
+}
+
+# Return the file of a sweep at one temperature in a run folder
+proc denimslope::tables::sweep_file {run temperature} {
+    return [file join $run sweep-[temperature_name $temperature].txt]
+}
+
+# Return the deck of one device and corner
+#
+# One instance per length and finger width shares the gate and drain
+# sources, and a nested DC sweep runs the gate inside the drain, once at
+# each temperature. A PMOS is swept with negative voltages on gate and
+# drain. Each temperature's sweep is written to its own file in the run
+# folder, and its plot is destroyed before the next, since ngspice keeps
+# every plot in memory.
+proc denimslope::tables::deck {name corner temperatures library run} {
     variable values
     set entry [device $name]
     set model [dict get $entry model]
     set sign [expr {[dict get $entry polarity] eq "p" ? -1 : 1}]
 
     # Write the title, models and sources
-    set lines [list "Device table of $name at $corner, $temperature C" \
-        ".lib $library $corner" ".temp $temperature" \
-        "Vg g 0 0" "Vd d 0 0"]
+    set lines [list "Device tables of $name at $corner" ".lib $library $corner" \
+        ".temp [lindex $temperatures 0]" "Vg g 0 0" "Vd d 0 0"]
 
-    # Add one instance per length, written as xschem writes the kit's symbol
-    set index 0
+    # Add one instance per length and width, written as xschem writes the kit's symbol
+    set instances {}
+    set length_index 0
     foreach length [dict get $entry lengths] {
-        incr index
-        lappend lines "xl$index d g 0 0 $model L=$length W=$width nf=1\
-            ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'\
-            pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'\
-            nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
+        incr length_index
+        set width_index 0
+        foreach width [dict get $entry widths] {
+            incr width_index
+            set instance [instance $length_index $width_index]
+            lappend instances $instance
+            lappend lines "$instance d g 0 0 $model L=$length W=$width nf=1\
+                ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'\
+                pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'\
+                nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
+        }
     }
 
-    # Save the gate, the drain and every value of every length
-    set vectors {v(g) v(d)}
-    for {set count 1} {$count <= $index} {incr count} {
+    # Save the gate, the drain and every value of every instance
+    set saved {v(g) v(d)}
+    set output {v(g) v(d)}
+    set sums {}
+    foreach instance $instances {
         foreach value $values {
-            lappend vectors [vector $model $count $value]
+            lappend saved [vector $model $instance $value]
         }
+        lappend output {*}[written $model $instance]
+        lappend sums "let cgg_$instance = [vector $model $instance cgg] + [vector $model $instance cgso]\
+            + [vector $model $instance cgdo] + [vector $model $instance cgbo]"
+        lappend sums "let cgd_$instance = [vector $model $instance cgdo] - [vector $model $instance cgd]"
     }
 
     # Sweep the gate inside the drain
@@ -397,10 +546,14 @@ proc denimslope::tables::deck {name corner temperature library output} {
         append sweep " " [signed $sign $value]
     }
 
-    # Write the sweep as one table of all vectors
-    lappend lines ".control" "set num_threads=1" "save [join $vectors { }]" $sweep \
-        "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
-        "wrdata $output [join $vectors { }]" "quit 0" ".endc" ".end"
+    # Run and write the sweep at each temperature
+    lappend lines ".control" "set num_threads=1" "save [join $saved { }]" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    foreach temperature $temperatures {
+        lappend lines "option temp=$temperature" $sweep {*}$sums \
+            "wrdata [sweep_file $run $temperature] [join $output { }]" "destroy all"
+    }
+    lappend lines "quit 0" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -412,13 +565,48 @@ proc denimslope::tables::signed {sign value} {
     return [format %.6g [expr {$sign * $value}]]
 }
 
-# Convert one sweep into its table
-proc denimslope::tables::convert {name corner temperature kitname sweep target} {
-    variable width
-    variable values
+# Write the tables of one run once all its sweeps have converted
+#
+# Each table is first written beside its target, and the targets are
+# written only when every sweep of the run converted, so a failed run
+# leaves none of its tables behind. The build runs this in the worker's
+# own tclsh after ngspice.
+proc denimslope::tables::convert_run {name corner temperatures kitname folder run} {
+    set written {}
+    try {
+        foreach temperature $temperatures {
+            lappend written {*}[convert $name $corner $temperature $kitname \
+                [sweep_file $run $temperature] $folder]
+        }
+    } on error {message options} {
+        foreach partial $written {
+            file delete $partial
+        }
+        return -options $options $message
+    }
+    foreach partial $written {
+        file rename -force $partial [file rootname $partial]
+    }
+}
+
+# Return the files of a finished run, each of which must exist
+proc denimslope::tables::present {files run} {
+    foreach path $files {
+        if {![file isfile $path]} {
+            error "the run wrote no $path"
+        }
+    }
+    return $files
+}
+
+# Convert one sweep into a table per finger width
+#
+# The tables are written as TARGET.partial, and their names are returned.
+proc denimslope::tables::convert {name corner temperature kitname sweep folder} {
     set entry [device $name]
     set model [dict get $entry model]
     set lengths [dict get $entry lengths]
+    set widths [dict get $entry widths]
     set gates [points [dict get $entry vgs]]
     set drains [points [dict get $entry vds]]
 
@@ -435,15 +623,11 @@ proc denimslope::tables::convert {name corner temperature kitname sweep target} 
     if {[llength $lines] != $expected + 1} {
         error "sweep $sweep has [expr {[llength $lines] - 1}] points, not $expected"
     }
-    set header [lindex $lines 0]
-    set perlength [llength $values]
-    set names [lrange $header 1 end]
+    set names [lrange [lindex $lines 0] 1 end]
     set vectors [list v(g) v(d)]
-    set index 0
-    foreach length $lengths {
-        incr index
-        foreach value $values {
-            lappend vectors [vector $model $index $value]
+    for {set length_index 1} {$length_index <= [llength $lengths]} {incr length_index} {
+        for {set width_index 1} {$width_index <= [llength $widths]} {incr width_index} {
+            lappend vectors {*}[written $model [instance $length_index $width_index]]
         }
     }
     if {$names ne $vectors} {
@@ -453,12 +637,13 @@ proc denimslope::tables::convert {name corner temperature kitname sweep target} 
     # Check each point against the grid
     set rows {}
     set point 0
+    set gate_count [llength $gates]
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != [llength $vectors] + 1} {
             error "sweep $sweep has a point of [llength $line] numbers, not [expr {[llength $vectors] + 1}]"
         }
-        set gate [lindex $gates [expr {$point % [llength $gates]}]]
-        set drain [lindex $drains [expr {$point / [llength $gates]}]]
+        set gate [lindex $gates [expr {$point % $gate_count}]]
+        set drain [lindex $drains [expr {$point / $gate_count}]]
         if {abs(abs([lindex $line 1]) - $gate) > 1e-6 || abs(abs([lindex $line 2]) - $drain) > 1e-6} {
             error "sweep $sweep point [expr {$point + 1}] is at VGS [lindex $line 1], VDS [lindex $line 2],\
                 not on the grid at $gate, $drain"
@@ -467,45 +652,48 @@ proc denimslope::tables::convert {name corner temperature kitname sweep target} 
         incr point
     }
 
-    # Write the rows of each length in order of drain and gate
-    set text [header $name $corner $temperature $kitname [llength $lengths] [llength $drains] [llength $gates]]
-    set index 0
-    foreach length $lengths {
-        set first [expr {$index * $perlength}]
-        set point 0
-        foreach row $rows {
-            lassign [lrange $row $first [expr {$first + $perlength - 1}]] id gm gds cgg cgd cgso cgdo cgbo
-            set current [expr {abs($id)}]
-            if {!($current > 0)} {
-                error "$name at L $length has no drain current at point [expr {$point + 1}] of $sweep"
+    # Write the rows of each width, length by length in order of drain and gate
+    set written {}
+    set width_index 0
+    foreach width $widths {
+        set target [path $name $corner $temperature $width $folder].partial
+        set text [header $name $corner $temperature $kitname $width \
+            [llength $lengths] [llength $drains] [llength $gates]]
+        set length_index 0
+        foreach length $lengths {
+            set first [expr {($length_index * [llength $widths] + $width_index) * 5}]
+            set point 0
+            foreach row $rows {
+                lassign [lrange $row $first [expr {$first + 4}]] id gm gds cgg cgd
+                set current [expr {abs($id)}]
+                if {!($current > 0)} {
+                    error "$name at L $length, W $width has no drain current at point [expr {$point + 1}] of $sweep"
+                }
+                append text [format "%s\t%s\t%s\t%.6e\t%.6e\t%.6e\t%.6e\t%.6e\n" $length \
+                    [lindex $drains [expr {$point / $gate_count}]] [lindex $gates [expr {$point % $gate_count}]] \
+                    [expr {$current / $width}] [expr {$gm / $current}] [expr {$gds / $current}] \
+                    [expr {$cgg / $width}] [expr {$cgd / $width}]]
+                incr point
             }
-            set gate [lindex $gates [expr {$point % [llength $gates]}]]
-            set drain [lindex $drains [expr {$point / [llength $gates]}]]
-            append text [format "%s\t%s\t%s\t%.7e\t%.7e\t%.7e\t%.7e\t%.7e\n" $length $drain $gate \
-                [expr {$current / $width}] [expr {$gm / $current}] [expr {$gds / $current}] \
-                [expr {($cgg + $cgso + $cgdo + $cgbo) / $width}] [expr {($cgdo - $cgd) / $width}]]
-            incr point
+            incr length_index
         }
-        incr index
+        append text "# end\n"
+        write_file $target $text
+        lappend written $target
+        incr width_index
     }
-    append text "# end\n"
 
-    # Write the table in one step
-    write_file $target.partial $text
-    file rename -force $target.partial $target
-
-    # Drop the sweep, which is some ten times the table's size
+    # Drop the sweep, which is some ten times the tables' size
     file delete $sweep
-    return $target
+    return $written
 }
 
 # Return the header of a table
-proc denimslope::tables::header {name corner temperature kitname lengths drains gates} {
+proc denimslope::tables::header {name corner temperature kitname width lengths drains gates} {
     variable columns
-    variable width
     set entry [device $name]
     set lines [list \
-        "# Device table of $name at $corner, $temperature C" \
+        "# Device table of $name at $corner, $temperature C, one finger of $width um" \
         "# Generated by denimslope::tables::build from ngspice operating points. Do not edit." \
         "# ID/W in A/um, gm/ID and gds/ID in 1/V, Cgg/W and Cgd/W in F/um, L in um, VDS and VGS in V." \
         "# Cgg is cgg + cgso + cgdo + cgbo, and Cgd is cgdo - cgd, of the device's own values." \
@@ -677,8 +865,10 @@ proc denimslope::tables::load {path} {
 
 # Look up one operating point in a table
 #
-# Options are -l, -vds, and -vgs or -gmid, with -kit and -folder. The
-# result is a dict of every column, with gm_gds added. Between grid points
+# Options are -w, the finger width W/nf in um, -l, -vds, and -vgs or
+# -gmid, with -kit and -folder. A multi-finger device reads the table of
+# its finger width, and ID and the capacitances scale with its whole width.
+# The result is a dict of every column, with gm_gds added. Between grid points
 # the look-up interpolates linearly, in L for gm/ID, Cgg/W and Cgd/W, and in
 # L for ID/W * L and gds/ID * L, which stay flat where ID and gds scale as
 # 1/L. Along VGS it interpolates log(ID/W), which is straight in weak
@@ -688,8 +878,11 @@ proc denimslope::tables::lookup {name corner temperature args} {
     variable kit
 
     # Read the options
-    set options [options [dict create -l {} -vds {} -vgs {} -gmid {} -kit $kit -folder {}] $args]
-    foreach key {-l -vds} {
+    set options [options [dict create -w {} -l {} -vds {} -vgs {} -gmid {} -kit $kit -folder {}] $args]
+    if {[dict get $options -w] eq {}} {
+        error "give -w, the finger width W/nf in um"
+    }
+    foreach key {-w -l -vds} {
         if {![string is double -strict [dict get $options $key]]} {
             error "$key must be a number, not \"[dict get $options $key]\""
         }
@@ -708,13 +901,17 @@ proc denimslope::tables::lookup {name corner temperature args} {
     device $name
     check_corner $corner
     check_temperature $temperature
+    set width [check_width $name [dict get $options -w]]
     library [dict get $options -kit]
-    set path [path $name $corner $temperature [dict get $options -folder]]
+    set path [path $name $corner $temperature $width [dict get $options -folder]]
     set table [load $path]
     foreach {field wanted} [list device $name corner $corner temperature $temperature kit [dict get $options -kit]] {
         if {[dict get $table $field] ne $wanted} {
             error "table $path has $field [dict get $table $field], not $wanted"
         }
+    }
+    if {abs([dict get $table width] - $width) > 1e-9 * $width} {
+        error "table $path has width [dict get $table width], not $width"
     }
 
     # Find the neighbours in L and VDS
@@ -754,6 +951,7 @@ proc denimslope::tables::lookup {name corner temperature args} {
     dict set result id_w [expr {[dict get $result id_w] / $length}]
     dict set result gds_id [expr {[dict get $result gds_id] / $length}]
     dict set result gm_gds [expr {[dict get $result gm_id] / [dict get $result gds_id]}]
+    dict set result w $width
     dict set result l $length
     dict set result vds $drain
     if {$by_gate} {
