@@ -22,7 +22,7 @@ VENV_PYTHON = $(VENV)/bin/python3
 # Tools that no package here installs
 TOOLS = $(XSCHEM) $(MAGIC) ngspice netgen klayout signoff
 
-.PHONY: all setup tools debian-packages python-packages tables schematic layout signoff characterise test clean
+.PHONY: all setup tools debian-packages python-packages tables benchmark-tables schematic layout signoff characterise test clean
 
 # Build every view
 all: schematic layout
@@ -74,6 +74,17 @@ python-packages: debian-packages
 # Sweep the devices into build/tables
 tables: tools debian-packages
 	$(TCLSH) tcl/build_tables.tcl -jobs $(JOBS)
+
+# Time a whole build of the tables from an empty folder
+benchmark-tables: tools debian-packages
+	rm -rf build/benchmark
+	@echo "benchmark: building the tables into build/benchmark/tables with $(JOBS) workers on $$(nproc) cores"
+	@start=$$(date +%s.%N); \
+	$(TCLSH) tcl/build_tables.tcl -jobs $(JOBS) -folder build/benchmark/tables || exit 1; \
+	end=$$(date +%s.%N); \
+	count=$$(ls build/benchmark/tables/*-w*.tsv | wc -l); \
+	size=$$(du -sm --exclude=runs build/benchmark/tables | cut -f1); \
+	echo "benchmark: $$count tables and the mismatch file, $$size MB, in $$(awk "BEGIN { printf \"%.1f\", $$end - $$start }") s"
 
 # Write sizes into the schematic and netlist it
 schematic: tools

@@ -521,13 +521,18 @@ proc denimslope::tables::deck {name corner temperatures library run} {
     }
 
     # Save the gate, the drain and every value of every instance
-    set saved {v(g) v(d)}
+    #
+    # Each instance has a save line of its own. ngspice saves nothing, and
+    # says nothing, from a save line of more than about 1000 vectors.
+    set saves [list "save v(g) v(d)"]
     set output {v(g) v(d)}
     set sums {}
     foreach instance $instances {
+        set saved {}
         foreach value $values {
             lappend saved [vector $model $instance $value]
         }
+        lappend saves "save [join $saved { }]"
         lappend output {*}[written $model $instance]
         lappend sums "let cgg_$instance = [vector $model $instance cgg] + [vector $model $instance cgso]\
             + [vector $model $instance cgdo] + [vector $model $instance cgbo]"
@@ -547,7 +552,7 @@ proc denimslope::tables::deck {name corner temperatures library run} {
     }
 
     # Run and write the sweep at each temperature
-    lappend lines ".control" "set num_threads=1" "save [join $saved { }]" \
+    lappend lines ".control" "set num_threads=1" {*}$saves \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
     foreach temperature $temperatures {
         lappend lines "option temp=$temperature" $sweep {*}$sums \
