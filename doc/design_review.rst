@@ -334,6 +334,10 @@ half's loop bench added DR28.
        printing VIN and PG, and slope's vofs_offset_mv at 8 mA over 40
        samples
      - Not yet. It comes with the sizing engine and the regulator benches.
+       The mismatch coefficients that the engine reads are built beside
+       the device tables (Device tables guide, Mismatch). In the run of
+       2026-12-22 their A_VT of pfet_g5v0d10v5 gave 6.27 mV of threshold
+       sigma for the 7.5 by 0.5 um replica.
    * - DR24
      - major
      - reff_mc at ss_cold and ff_hot, loads 0 and 8 mA. A 1 to 1.5 um MN
@@ -348,6 +352,9 @@ half's loop bench added DR28.
      - slope at ss_cold and ff_hot, loads 0 and 8 mA, 40 samples, printing
        each sample's code and both slopes
      - Not yet. It comes with the sizing engine and the regulator benches.
+       In the run of 2026-12-22 the A_VT of nfet_g5v0d10v5 beside the
+       device tables gave 12.0 to 9.8 mV of threshold sigma for 1 to 1.5 um
+       replicas at L = 0.5 um.
    * - DR25
      - major
      - pm_shunt at Iin 20 mA, no load, ss_cold, every C_in. The sense path's

@@ -48,7 +48,9 @@ The schematic build prints two lines of `tclvareval(): error executing ... can't
 
 The regulator around them is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
-The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at tt, ss and ff and at -40, 27 and 125 C, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
+The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at every finger width that the design draws, at tt, ss and ff and at -40, 27 and 125 C, and each device's mismatch coefficients A_VT and A_beta, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
+
+The whole grid of 144 tables and the mismatch file took 51.3 s and 757 MB on this machine's 8 cores in the `make benchmark-tables` run of 2026-12-22 for the commit that adds the width axis. The 54 tables of one 5 um finger before it took 62 to 67 s and 320 MB.
 
 A clean clone's `bash .ci/run` took 449 s on this machine's 8 cores, and 1024 s with the same run held to two of them by `taskset -c 0,1` (the runs of 2026-12-22 for the commit whose loop bench searches C_L and load). On 8 cores `make tables` took 70 s of it, the tests 119 s and the spec benches of `make signoff` 249 s, against 107 s in the run of 2026-12-21, before the search and before ldo_step held its first level in full. Each of the six ldo_loop runs, three corners at two VIN, took 99 to 121 s for its grid of 165 or 180 points and 8 to 38 refined points, and each 300 nF point of ldo_step 117 to 132 s. On two cores the tables took 173 s, the tests 101 s and the spec benches 741 s. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
 
@@ -58,7 +60,8 @@ A clean clone's `bash .ci/run` took 449 s on this machine's 8 cores, and 1024 s 
 |---|---|
 | setup | installs the Debian packages, makes build/venv with the Python packages, and checks the tools and the kit |
 | python-packages | makes build/venv from python3 and installs requirements.txt into it |
-| tables | sweeps the devices with ngspice into build/tables, one process a core |
+| tables | sweeps the devices with ngspice into build/tables, one process a core, then runs the mismatch runs |
+| benchmark-tables | builds the tables into an empty build/benchmark/tables and prints the time and size |
 | schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
 | layout | draws the layout from the sizes with Magic into build/gds |
 | signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
@@ -89,7 +92,7 @@ To run a script in xschem without a window, as `make schematic` does, give it -r
 | Folder | Contents |
 |---|---|
 | tcl | build_tables.tcl, which `make tables` runs |
-| tcl/denimslope | the package, with the device tables, the sizes reader and the schematic and layout writers |
+| tcl/denimslope | the package, with the device tables and mismatch coefficients, the sizes reader and the schematic and layout writers |
 | sizes | the sizes that the schematic and layout are drawn from, starting sizes from the probes so far |
 | xschem | schematics, symbols and xschemrc |
 | layout | Magic Tcl generators |
