@@ -523,7 +523,7 @@ gate over the tables' range and step, 0 to 1.8 V in 10 mV, or 0 to 5 V in
 25 mV for the 5 V devices. A PMOS is swept with negative voltages. Each
 instance saves its own ``@m...[id]`` and ``[gm]``.
 
-By-hand runs of 2026-12-22 checked the draws before the build was written.
+Runs of 2026-12-22 outside the build checked the draws before it was written.
 40 instances of one deck drew 40 different thresholds, the same seed wrote
 the same sweep twice, and another seed drew others. Two builds in a row
 wrote the same file.
@@ -551,7 +551,7 @@ Extraction
        weighted by n - 1
 
 VT is read at a constant current and not extrapolated from the gm peak.
-The by-hand runs compared each instance's VT with its own ``vth`` from an
+The runs outside the build compared each instance's VT with its own ``vth`` from an
 ngspice operating point. Extrapolated from the gm peak, VT followed 95% to
 100% of the kit's draw for five devices, but only 36% at L = 0.5 um and 13%
 at L = 4 um for pfet_01v8_lvt. At 50 mV the gm peak lies far above the

@@ -77,10 +77,15 @@ def read_mismatch(path=MISMATCH):
     return header, rows
 
 
-def marked(devices, misses):
-    """Return the devices as parameters, each listed miss as a strict xfail"""
-    return [pytest.param(device, marks=pytest.mark.xfail(strict=True, reason=misses[device]))
-            if device in misses else device for device in devices]
+def marked(misses):
+    """Return each figure and device as a parameter, each listed miss as a strict xfail"""
+    cases = []
+    for figure, unit in (("vt", "mV"), ("beta", "%")):
+        for device in DEVICES:
+            marks = [pytest.mark.xfail(strict=True, reason=misses[figure][device])] \
+                if device in misses[figure] else []
+            cases.append(pytest.param(figure, unit, device, marks=marks, id=f"{figure}-{device}"))
+    return cases
 
 
 def kit_text(name):
@@ -115,25 +120,15 @@ def test_predictions_follow_the_coefficients(device):
         assert row[predicted] == pytest.approx(expected, rel=1e-4)
 
 
-# Hold the third area's VT sigma to its prediction
-@pytest.mark.parametrize("device", marked(DEVICES, VT_MISSES))
-def test_third_area_vt_sigma(device):
+# Hold the third area's sigmas to their predictions
+@pytest.mark.parametrize("figure, unit, device", marked({"vt": VT_MISSES, "beta": BETA_MISSES}))
+def test_third_area_sigma(figure, unit, device):
     _, rows = read_mismatch()
     row = rows[device]
-    ratio = row["check_sigma_vt"] / row["check_predicted_vt"]
-    print(f"{device}: VT sigma {row['check_sigma_vt']} mV against {row['check_predicted_vt']} mV"
-          f" predicted, {100 * (ratio - 1):+.1f}%")
-    assert abs(ratio - 1) <= LIMIT
-
-
-# Hold the third area's beta sigma to its prediction
-@pytest.mark.parametrize("device", marked(DEVICES, BETA_MISSES))
-def test_third_area_beta_sigma(device):
-    _, rows = read_mismatch()
-    row = rows[device]
-    ratio = row["check_sigma_beta"] / row["check_predicted_beta"]
-    print(f"{device}: beta sigma {row['check_sigma_beta']}% against {row['check_predicted_beta']}%"
-          f" predicted, {100 * (ratio - 1):+.1f}%")
+    measured, predicted = row[f"check_sigma_{figure}"], row[f"check_predicted_{figure}"]
+    ratio = measured / predicted
+    print(f"{device}: {figure} sigma {measured} {unit} against {predicted} {unit} predicted,"
+          f" {100 * (ratio - 1):+.1f}%")
     assert abs(ratio - 1) <= LIMIT
 
 

@@ -35,12 +35,13 @@ namespace eval denimslope::mismatch {
 
     # Set the drain voltage and the threshold current per square
     #
-    # VT is the gate voltage at 10 nA times W/L. Compared by hand with each
-    # instance's own vth from ngspice, VT extrapolated from the gm peak
-    # followed 95% to 100% of the kit's threshold draw for five devices, but
-    # only 13% to 36% of it for pfet_01v8_lvt, whose mobility in the kit's
-    # model moves with its threshold. At 10 nA W/L every device's VT
-    # followed 91% to 102% of the draw.
+    # VT is the gate voltage at 10 nA times W/L. In runs outside the build
+    # that compared each instance's VT with its own vth from ngspice, VT
+    # extrapolated from the gm peak followed 95% to 100% of the kit's
+    # threshold draw for five devices, but only 13% to 36% of it for
+    # pfet_01v8_lvt, whose mobility in the kit's model moves with its
+    # threshold. At 10 nA W/L every device's VT followed 91% to 102% of the
+    # draw.
     variable drain 0.05
     variable current 1e-8
 
@@ -511,13 +512,7 @@ proc denimslope::mismatch::build {args} {
     set options [denimslope::tables::options [dict create -kit $denimslope::tables::kit \
         -folder [denimslope::tables::folder] -jobs {} -devices [dict keys $seeds]] $args]
     set folder [file normalize [dict get $options -folder]]
-    set jobs [dict get $options -jobs]
-    if {$jobs eq {}} {
-        set jobs [denimslope::tables::cores]
-    }
-    if {![string is entier -strict $jobs] || $jobs < 1} {
-        error "-jobs must be a positive whole number, not \"$jobs\""
-    }
+    set jobs [denimslope::tables::workers [dict get $options -jobs]]
 
     # Check every request before anything runs
     set kitname [dict get $options -kit]
@@ -582,16 +577,9 @@ proc denimslope::mismatch::load {path} {
     variable keys
     variable cache
 
-    # Read the file
-    if {![file isfile $path]} {
-        error "no mismatch file $path (make tables builds it)"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Use the parsed copy while the text is unchanged
-    set stamp [list [string length $text] [zlib crc32 $text]]
+    # Read the file, or use the parsed copy while its text is unchanged
+    set text [denimslope::tables::read_file $path "mismatch file"]
+    set stamp [denimslope::tables::stamp $text]
     if {[dict exists $cache $path] && [dict get $cache $path stamp] eq $stamp} {
         return [dict get $cache $path file]
     }

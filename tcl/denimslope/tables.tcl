@@ -204,6 +204,36 @@ proc denimslope::tables::now {} {
     return [::tcl::clock::milliseconds]
 }
 
+# Return the workers of a -jobs option, all cores when it is empty
+proc denimslope::tables::workers {jobs} {
+    if {$jobs eq {}} {
+        return [cores]
+    }
+    if {![string is entier -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a positive whole number, not \"$jobs\""
+    }
+    return $jobs
+}
+
+# Read a built file's text, naming what it is when it is missing
+proc denimslope::tables::read_file {path what} {
+    if {![file isfile $path]} {
+        error "no $what $path (make tables builds it)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Return the stamp of a file's text for the caches
+#
+# The stamp is the text's length and checksum, since a file rewritten
+# within the same second keeps its modification time.
+proc denimslope::tables::stamp {text} {
+    return [list [string length $text] [zlib crc32 $text]]
+}
+
 # Read options against their defaults
 proc denimslope::tables::options {defaults arguments} {
     if {[llength $arguments] % 2} {
@@ -238,13 +268,7 @@ proc denimslope::tables::build {args} {
         -devices [dict keys $devices] -corners $corners \
         -temperatures $temperatures] $args]
     set folder [file normalize [dict get $options -folder]]
-    set jobs [dict get $options -jobs]
-    if {$jobs eq {}} {
-        set jobs [cores]
-    }
-    if {![string is entier -strict $jobs] || $jobs < 1} {
-        error "-jobs must be a positive whole number, not \"$jobs\""
-    }
+    set jobs [workers [dict get $options -jobs]]
 
     # Check every request before anything runs
     set kitname [dict get $options -kit]
@@ -257,6 +281,7 @@ proc denimslope::tables::build {args} {
         error "no temperatures were asked for"
     }
     set queue {}
+    set count 0
     foreach name [dict get $options -devices] {
         set entry [device $name]
         set size [expr {[llength [dict get $entry lengths]] * [llength [dict get $entry widths]] \
@@ -270,6 +295,7 @@ proc denimslope::tables::build {args} {
                     lappend tables [path $name $corner $temperature $width $folder]
                 }
             }
+            incr count [llength $tables]
             set convert [list denimslope::tables::convert_run $name $corner $chosen $kitname $folder \
                 [file join $folder runs $run]]
             lappend queue [list $size [dict create label "$name $corner" run $run \
@@ -282,10 +308,6 @@ proc denimslope::tables::build {args} {
     }
 
     # Run the largest sweeps first
-    set count 0
-    foreach device [dict get $options -devices] {
-        incr count [expr {[llength [widths $device]] * [llength $chosen] * [llength [dict get $options -corners]]}]
-    }
     puts "tables: $count tables of kit $kitname into $folder with $jobs workers"
     set queue [lmap item [lsort -integer -decreasing -index 0 $queue] {lindex $item 1}]
     run $queue $folder $jobs
@@ -718,19 +740,9 @@ proc denimslope::tables::load {path} {
     variable columns
     variable cache
 
-    # Read the file
-    if {![file isfile $path]} {
-        error "no table $path (make tables builds it)"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Use the parsed copy while the text is unchanged
-    #
-    # The stamp is the text's length and checksum, since a file rewritten
-    # within the same second keeps its modification time.
-    set stamp [list [string length $text] [zlib crc32 $text]]
+    # Read the file, or use the parsed copy while its text is unchanged
+    set text [read_file $path table]
+    set stamp [stamp $text]
     if {[dict exists $cache $path] && [dict get $cache $path stamp] eq $stamp} {
         return [dict get $cache $path table]
     }
