@@ -6,7 +6,23 @@
 # of |T| - 1 with added AC points until the bracket is narrow, and it also
 # refines each local dip of |T| above unity and each local peak below it,
 # since a lightly damped double zero can dip below unity between two points
-# of any fixed sweep. Anything it cannot decide raises LoopError.
+# of any fixed sweep.
+#
+# The margins follow the Nyquist criterion on the positive-frequency locus
+# of T. The finder counts every crossing of the negative real axis to the
+# left of -1, plus one where the phase falls through -180 degrees and minus
+# one where it rises back through it. It refines each sign change of Im(T)
+# that could be such a crossing until its bracket is narrow, like those of
+# |T| - 1. Each sample's phase is its wrapped phase less 360 degrees for
+# every net crossing below it, a unity crossing's phase follows on from the
+# sample below it, and its margin is 180 degrees less the magnitude of that
+# phase. A loop whose phase passes -180 degrees while |T| is above unity
+# thus reads as unstable at the crossing beyond, however its phase wraps
+# there, while a conditionally stable loop that comes back above -180
+# degrees cancels its own count. A loop that starts below -180 degrees, as a
+# double integrator with any lag does, rises through it without a fall
+# before, so the count starts at the depth that keeps it from going below
+# zero. Anything the finder cannot decide raises LoopError.
 
 import cmath
 import math
@@ -25,6 +41,12 @@ NEAR_UNITY = 100.0
 # refinement, and a smooth bottom stops being refined once its neighbours
 # lie within this share of it.
 DEPTH = 1e-3
+
+# Widest turn in degrees across a narrow bracket that places an axis crossing
+# A resolved loop turns a small fraction of a degree there. A wider turn
+# means the locus swings faster than the resolution follows, as at an
+# undamped resonance, and the side of -1 it crosses on would be a guess.
+TURN = 45.0
 
 
 class LoopError(RuntimeError):
@@ -47,12 +69,17 @@ class Band:
 
 @dataclass(frozen=True)
 class Crossing:
-    """One unity-gain crossing of a loop gain"""
+    """One unity-gain crossing of a loop gain
+
+    phase is the wrapped phase in degrees, and axis_crossings the net count
+    of crossings of the negative real axis left of -1 below the crossing.
+    """
 
     frequency: float
     margin: float
     phase: float
     rising: bool
+    axis_crossings: int = 0
 
 
 # Combine the two runs of a Tian probe
@@ -85,10 +112,10 @@ def tian(voltage_run, current_run):
     return loop
 
 
-# Phase margin of one loop gain value
-def margin_deg(loop):
-    """Return 180 degrees less the magnitude of the wrapped phase"""
-    return 180.0 - abs(math.degrees(cmath.phase(loop)))
+# Side of the real axis
+def above(loop):
+    """Return whether a loop gain lies above the real axis, as its wrapped phase says"""
+    return cmath.phase(loop) > 0
 
 
 # Read ngspice wrdata output
@@ -199,7 +226,56 @@ class Finder:
             low, high = frequencies[index - 1], frequencies[index + 1]
             if (dip or peak) and self._wide(low, high):
                 requests.append(Band(low, high, self.points))
-        return requests
+
+        # Refine every sign change of Im(T) that may cross left of -1
+        for index in range(len(frequencies) - 1):
+            low, high = frequencies[index], frequencies[index + 1]
+            if self._may_cross(low, high) and self._wide(low, high):
+                requests.append(Band(low, high, self.points))
+
+        # Drop a bracket asked for twice
+        return list(dict.fromkeys(requests))
+
+    def _may_cross(self, low, high):
+        first, second = self.samples[low], self.samples[high]
+        if above(first) == above(second):
+            return False
+
+        # Skip what stays inside unity or in the right half-plane
+        if abs(first) <= 1 and abs(second) <= 1:
+            return False
+        return not (first.real > 0 and second.real > 0)
+
+    # Count one crossing of the negative real axis
+    def _axis(self, low, high):
+        """Return +1 or -1 for a crossing of the negative real axis left of -1 between two samples, else 0"""
+        if not self._may_cross(low, high):
+            return 0
+        if self._wide(low, high):
+            raise LoopError(f"the axis crossing between {low:g} and {high:g} Hz is not refined")
+        first, second = self.samples[low], self.samples[high]
+        turn = cmath.phase(second / first)
+        if abs(math.degrees(turn)) > TURN:
+            raise LoopError(f"the loop gain turns {math.degrees(turn):.1f} deg between {low:g} and {high:g} "
+                            f"Hz, too fast to place its axis crossing against -1")
+
+        # Pass over the positive real axis
+        # Within the turn limit both ends lie near the axis they cross, so
+        # their real parts share a sign.
+        if first.real > 0:
+            return 0
+
+        # Follow the phase the short way to -180 degrees
+        # Clamp the share, as rounding puts a crossing at a sample just outside.
+        start = cmath.phase(first)
+        target = math.pi if start > 0 else -math.pi
+        share = min(max((target - start) / turn, 0.0), 1.0) if turn else 0.0
+
+        # Count it where |T| is above unity there
+        level = math.log(abs(first)) + share * (math.log(abs(second)) - math.log(abs(first)))
+        if level <= 0:
+            return 0
+        return 1 if above(second) else -1
 
     # Every crossing, lowest first
     def crossings(self):
@@ -211,6 +287,14 @@ class Finder:
             raise LoopError("the AC points do not cover the coarse sweep")
         if gains[-1] > 1:
             raise LoopError(f"the loop gain is still {gains[-1]:.3g} at {frequencies[-1]:g} Hz, the end of the sweep")
+
+        # Count the axis crossings below each sample
+        counts = [0]
+        for index in range(len(frequencies) - 1):
+            counts.append(counts[-1] + self._axis(frequencies[index], frequencies[index + 1]))
+        depth = -min(counts)
+
+        # Interpolate each unity crossing
         found = []
         for index in range(len(frequencies) - 1):
             low, high = frequencies[index], frequencies[index + 1]
@@ -218,21 +302,27 @@ class Finder:
                 continue
             if self._wide(low, high):
                 raise LoopError(f"the crossing between {low:g} and {high:g} Hz is not refined")
-            found.append(self._interpolate(low, high))
+
+            # Take a counted axis crossing of the same bracket below a falling crossing
+            # It lies where |T| is above unity.
+            at_crossing = counts[index + 1] if gains[index] > 1 else counts[index]
+            found.append(self._interpolate(low, high, counts[index] + depth, at_crossing + depth))
         if not found:
             raise LoopError("the loop gain never crosses unity")
         return found
 
-    def _interpolate(self, low, high):
+    def _interpolate(self, low, high, below, at_crossing):
         first, second = self.samples[low], self.samples[high]
         level_low, level_high = math.log(abs(first)), math.log(abs(second))
         share = level_low / (level_low - level_high)
         frequency = math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
 
-        # Turn the phase the short way between the two points
+        # Turn the phase the short way from the sample below
         turn = cmath.phase(second / first)
-        value = cmath.rect(1.0, cmath.phase(first) + share * turn)
-        return Crossing(frequency, margin_deg(value), math.degrees(cmath.phase(value)), abs(second) > abs(first))
+        angle = cmath.phase(first) + share * turn
+        phase = math.degrees(angle) - 360.0 * below
+        wrapped = math.degrees(cmath.phase(cmath.rect(1.0, angle)))
+        return Crossing(frequency, 180.0 - abs(phase), wrapped, abs(second) > abs(first), at_crossing)
 
     # The worst crossing
     def least(self):

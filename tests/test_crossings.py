@@ -1,8 +1,9 @@
 """Crossing finder tests"""
 
 # The Tian combination and the crossing finder of benches/crossings.py on
-# synthetic loop gains whose crossings are known, and the reader of ngspice
-# wrdata output on good, missing and garbled files.
+# synthetic loop gains whose crossings are known, among them loops whose
+# phase passes -180 degrees above unity, and the reader of ngspice wrdata
+# output on good, missing and garbled files.
 
 import cmath
 import math
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import crossings  # noqa: E402
-from crossings import Band, LoopError, find, margin_deg, read_wrdata, tian  # noqa: E402
+from crossings import Band, LoopError, find, read_wrdata, tian  # noqa: E402
 
 COARSE = [Band(1.0, 1e9, 100, "dec")]
 
@@ -82,6 +83,36 @@ def notch_loop(damping, depth, zero_hz, pole_hz):
     return loop
 
 
+# Loop from poles and zeros above integrators
+def rational(integrators, zeros, poles, at_hz, level=1.0):
+    """Return a loop gain scaled to |T| = level at at_hz, and its unwrapped phase
+
+    Both take the frequency in Hz. The phase in degrees is -90 for each
+    integrator plus the turn of each zero less that of each pole, with no
+    wrap.
+    """
+
+    def shape(frequency):
+        value = (1j * frequency / at_hz) ** -integrators
+        for zero in zeros:
+            value *= 1 + 1j * frequency / zero
+        for pole in poles:
+            value /= 1 + 1j * frequency / pole
+        return value
+
+    gain = level / abs(shape(at_hz))
+
+    def loop(frequency):
+        return gain * shape(frequency)
+
+    def phase(frequency):
+        lead = sum(math.atan(frequency / zero) for zero in zeros)
+        lag = sum(math.atan(frequency / pole) for pole in poles)
+        return -90.0 * integrators + math.degrees(lead - lag)
+
+    return loop, phase
+
+
 # Pick the worst of three crossings in both orders
 @pytest.mark.parametrize("phases, worst", [([-170, -100, -120], 0), ([-120, -100, -170], 2)])
 def test_three_crossings(phases, worst):
@@ -106,7 +137,7 @@ def test_notch_lower_crossing():
     assert len(found) == 3
     lower = bisect(loop, zero_hz * 0.99, zero_hz * 0.9999)
     assert found[0].frequency == pytest.approx(lower, rel=1e-5)
-    assert found[0].margin == pytest.approx(margin_deg(loop(lower)), abs=0.05)
+    assert found[0].margin == pytest.approx(180 - abs(math.degrees(cmath.phase(loop(lower)))), abs=0.05)
 
     # Compare with the closed form of the notch, near 30 degrees
     assert 28 < finder.least().margin < 32
@@ -131,10 +162,10 @@ def test_notch_between_coarse_points():
 
 
 # Find a very narrow notch whose coarse neighbours read far above unity
-# Listed miss: with damping 0.0002 the notch's flat level is 1250, so the
-# coarse points beside it read 130 to 150, above NEAR_UNITY, and without a
-# dense band the finder never refines there.
-@pytest.mark.xfail(strict=True, reason="a dip read above NEAR_UNITY at the coarse points is not refined")
+# With damping 0.0002 the notch's flat level is 1250, so the coarse points
+# beside it read 130 to 150, above NEAR_UNITY, and no dip is refined. The
+# phase rises through -180 degrees just below the zeros, and the refinement
+# of that sign change of Im(T) lands points in the notch.
 def test_narrow_notch_far_above_unity():
     print("damping 0.0002, notch to 0.5, 20-a-decade sweep, no dense band")
     zero_hz = 1.0e5 * 10 ** 0.025
@@ -145,6 +176,9 @@ def test_narrow_notch_far_above_unity():
 
 
 # Read the true margin where the phase wraps at the crossing
+# The phase is read from the wrapped phase at 1 Hz, 120 degrees above the
+# crossing's. With 179.2 it starts at -60.8 and falls through -180 degrees
+# while |T| is 1.06, so the crossing at -180.8 degrees has a margin of -0.8.
 @pytest.mark.parametrize("phase_at_crossing", [180.0, -179.2, 179.2, -417.0])
 def test_phase_wrap(phase_at_crossing):
     print(f"phase {phase_at_crossing} deg at the crossing, turning 30 deg a decade")
@@ -154,10 +188,103 @@ def test_phase_wrap(phase_at_crossing):
         return cmath.rect(10 ** (-x), math.radians(phase_at_crossing - 30 * x))
 
     least = find(sampled(loop), COARSE).least()
-    expected = 180 - abs((phase_at_crossing + 180) % 360 - 180)
+    start = (phase_at_crossing + 120 + 180) % 360 - 180
+    expected = 180 - abs(start - 120)
     assert least.frequency == pytest.approx(1e4, rel=1e-6)
     assert least.margin == pytest.approx(expected, abs=0.01)
     print(f"margin {least.margin:.3f} deg, expected {expected:.3f}")
+
+
+# Read a loop that passes -180 degrees above unity as unstable
+def test_unstable_three_poles():
+    """Three poles at 1 kHz put -180 degrees at 38 dB and -250 at the crossing"""
+    print("three poles at 1 kHz, unity at -250 deg")
+    unity_hz = 1e3 * math.tan(math.radians(250 / 3))
+    loop, phase = rational(0, [], [1e3] * 3, unity_hz)
+    assert abs(loop(1e3 * math.sqrt(3))) > 10
+    least = find(sampled(loop), COARSE).least()
+    crossing = bisect(loop, unity_hz / 2, unity_hz * 2)
+    expected = 180 - abs(phase(crossing))
+    assert expected == pytest.approx(-70, abs=1e-6)
+    assert least.frequency == pytest.approx(crossing, rel=1e-6)
+    assert least.margin == pytest.approx(expected, abs=0.01)
+    assert least.phase == pytest.approx(110, abs=0.01) and least.axis_crossings == 1
+    print(f"margin {least.margin:.3f} deg at {least.frequency:.6g} Hz, expected {expected:.3f}")
+
+
+# Read a conditionally stable loop by the margin of its crossing
+@pytest.mark.parametrize("integrators, zeros, poles, unity_hz", [
+    (2, [1e4, 1e4], [1e3, 1e7], 1e5),
+    (1, [1e4] * 3, [1e3] * 3, 1e6),
+])
+def test_conditionally_stable(integrators, zeros, poles, unity_hz):
+    """The phase dips below -180 degrees while |T| > 1 and comes back before the crossing
+
+    Over the double integrator the phase starts just below -180 degrees and
+    only rises through it in the sweep. Over the single integrator it falls
+    through -180 degrees and rises back.
+    """
+    print(f"{integrators} integrators, zeros {zeros}, poles {poles}, unity at {unity_hz:g} Hz")
+    loop, phase = rational(integrators, zeros, poles, unity_hz)
+    grid = [10 ** (index / 100) for index in range(901)]
+    dipped = [frequency for frequency in grid if phase(frequency) < -180 and abs(loop(frequency)) > 1]
+    assert dipped and phase(dipped[-1] * 10 ** 0.01) > -180 and dipped[-1] < unity_hz
+    found = find(sampled(loop), COARSE).crossings()
+    assert len(found) == 1
+    crossing = bisect(loop, unity_hz / 2, unity_hz * 2)
+    expected = 180 - abs(phase(crossing))
+    assert 70 < expected < 90
+    assert found[0].margin == pytest.approx(expected, abs=0.01) and found[0].axis_crossings == 0
+    print(f"margin {found[0].margin:.3f} deg, expected {expected:.3f}")
+
+
+# Read a loop that passes -180 degrees just above and just below unity
+@pytest.mark.parametrize("level, axis_crossings", [(1.001, 1), (0.999, 0)])
+def test_axis_at_unity(level, axis_crossings):
+    """One integrator and a double pole at 100 kHz put -180 degrees at 100 kHz with |T| = level"""
+    print(f"|T| = {level} at -180 deg")
+    loop, phase = rational(1, [], [1e5, 1e5], 1e5, level)
+    least = find(sampled(loop), COARSE).least()
+    crossing = bisect(loop, 5e4, 2e5)
+    expected = 180 - abs(phase(crossing))
+    assert (expected < 0) == (level > 1) and 0.02 < abs(expected) < 0.04
+    assert least.frequency == pytest.approx(crossing, rel=1e-6)
+    assert least.margin == pytest.approx(expected, abs=1e-3)
+    assert least.axis_crossings == axis_crossings
+    print(f"margin {least.margin:.5f} deg, expected {expected:.5f}")
+
+
+# Fail an axis crossing left wide
+def test_axis_crossing_unrefined():
+    print("a sign change of Im(T) above unity between 1 Hz and 1 kHz")
+    frequencies = [1.0, 1e3, 1e4, 1e4 * (1 + 1e-5), 1e9]
+    phases = [-120, -190, -200, -200, -200]
+    gains = [100, 50, 1.001, 0.999, 1e-3]
+    loop = [cmath.rect(gain, math.radians(phase)) for gain, phase in zip(gains, phases)]
+
+    # Ask for crossings before refining, then run out of rounds
+    finder = crossings.Finder(COARSE, rounds=0)
+    finder.pending()
+    finder.add(frequencies, loop)
+    with pytest.raises(LoopError, match="axis crossing between 1 and 1000 Hz is not refined"):
+        finder.crossings()
+    with pytest.raises(LoopError, match="after 0 rounds"):
+        finder.pending()
+
+
+# Fail an axis crossing at a resonance too sharp to resolve
+def test_axis_crossing_unplaced():
+    """An integrator and a pole pair of damping 1e-7 swing 180 degrees within the resolution"""
+    print("pole pair at 12.34 kHz, damping 1e-7, above unity")
+    resonance = 1.234e4
+
+    def loop(frequency):
+        s = 1j * frequency / resonance
+        return 1e-2 / (s * (1 + 2e-7 * s + s * s))
+
+    finder = find(sampled(loop), COARSE)
+    with pytest.raises(LoopError, match="too fast to place"):
+        finder.least()
 
 
 # Fail a loop that stays above or below unity
