@@ -1,8 +1,9 @@
 # Shunt-LDO sizes
 
 # Starting sizes for the error amplifier, chosen from the probes in
-# doc/error_amp.rst, until the sizing engine writes this file.
-# W is the total width in um, L the length in um, nf the finger count.
+# doc/error_amp.rst, and for the PG driver, from the probes of the guide
+# LDO loop study, section PG driver, until the sizing engine writes this
+# file. W is the total width in um, L the length in um, nf the finger count.
 
 set sizes {
     error_amp {
@@ -22,5 +23,14 @@ set sizes {
         MCASN      {model nfet_g5v0d10v5 W 40 L 0.5 nf 4}
         MPULLUP    {model pfet_01v8_lvt W 32 L 0.75 nf 4}
         MCASP      {model pfet_01v8_lvt W 32 L 0.75 nf 4}
+    }
+    pg_driver {
+        MN      {model nfet_g5v0d10v5 W 20 L 0.5 nf 2}
+        MDIODE  {model nfet_g5v0d10v5 W 30 L 0.5 nf 3}
+        MBIASN  {model nfet_g5v0d10v5 W 5 L 2 nf 1}
+        MBIASM  {model nfet_g5v0d10v5 W 5 L 2 nf 1}
+        MPDIODE {model pfet_g5v0d10v5 W 10 L 2 nf 2}
+        MPULLUP {model pfet_g5v0d10v5 W 15 L 2 nf 3}
+        MPGATE  {model pfet_g5v0d10v5 W 25 L 2 nf 5}
     }
 }
