@@ -91,10 +91,11 @@ schematic: tools
 	mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -r -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --script xschem/build.tcl
 
-# Draw the layout from the sizes
+# Draw the layout of every cell from the sizes
 layout: tools
 	mkdir -p build/gds build/mag
 	$(MAGIC) -dnull -noconsole -rcfile .magicrc layout/error_amp.tcl
+	$(MAGIC) -dnull -noconsole -rcfile .magicrc layout/pg_driver.tcl
 
 # Sign off what exists
 signoff: schematic layout
