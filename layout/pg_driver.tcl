@@ -8,7 +8,8 @@
 #
 # Every device is a 5 V device. The NMOS devices stand inside a 5 V p+ ring
 # on VSS and the PMOS devices inside an n-well with a 5 V n+ ring on VIN.
-# Both rings carry their nets, so every source stub ends at its ring.
+# Both rings carry their nets, so the source stubs end at the rings and
+# one stub of each net goes on to the track of its port.
 
 package require denimslope
 
@@ -25,9 +26,6 @@ namespace eval pg_driver {
     }
 
     # Group the devices, each group in its own ring, left to right
-    #
-    # Each PMOS device stands over the NMOS device that shares its drain, so
-    # that pbias, GATE and PG run straight across the channel.
     variable groups {
         nmos {row n net VSS carries 1 devices {MBIASN MBIASM MDIODE MN}}
         pmos {row p net VIN carries 1 devices {MPDIODE MPGATE MPULLUP}}
