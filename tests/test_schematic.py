@@ -16,6 +16,23 @@ NETLIST = Path("build") / "netlist" / "error_amp.spice"
 PORTS = ["VIN", "VSS", "VREF", "FB", "PG", "IBIAS"]
 TIMEOUT = 300
 
+# Give each cell that make schematic builds its ports and device count
+CELLS = {
+    "error_amp": {"ports": PORTS, "devices": 16},
+    "pg_driver": {"ports": ["VIN", "VSS", "GATE", "PG", "IBIAS"], "devices": 7},
+}
+
+# Connect the devices of pg_driver as its guide's table does (d g s b)
+DRIVER_CONNECTIONS = {
+    "MN": (["PG", "GATE", "VSS", "VSS"], "nfet_g5v0d10v5"),
+    "MDIODE": (["GATE", "GATE", "VSS", "VSS"], "nfet_g5v0d10v5"),
+    "MBIASN": (["IBIAS", "IBIAS", "VSS", "VSS"], "nfet_g5v0d10v5"),
+    "MBIASM": (["pbias", "IBIAS", "VSS", "VSS"], "nfet_g5v0d10v5"),
+    "MPDIODE": (["pbias", "pbias", "VIN", "VIN"], "pfet_g5v0d10v5"),
+    "MPULLUP": (["PG", "pbias", "VIN", "VIN"], "pfet_g5v0d10v5"),
+    "MPGATE": (["GATE", "pbias", "VIN", "VIN"], "pfet_g5v0d10v5"),
+}
+
 # Run xschem as make schematic does
 #
 # -r keeps xschem's output, which a batch run otherwise sends to /dev/null
@@ -54,11 +71,21 @@ def run_build(project, home):
     return result
 
 
-def read_sizes(path):
-    """Read the error_amp devices of a sizes file with plain tclsh"""
+def schematic_of(cell):
+    """Return the schematic path of a cell"""
+    return Path("xschem") / f"{cell}.sch"
+
+
+def netlist_of(cell):
+    """Return the netlist path of a cell"""
+    return Path("build") / "netlist" / f"{cell}.spice"
+
+
+def read_sizes(path, cell="error_amp"):
+    """Read the devices of one cell of a sizes file with plain tclsh"""
     script = (
         f"source {{{path}}}\n"
-        "dict for {name device} [dict get $sizes error_amp] {\n"
+        f"dict for {{name device}} [dict get $sizes {cell}] {{\n"
         "    puts [list $name [dict get $device model] [dict get $device W]"
         " [dict get $device L] [dict get $device nf]]\n"
         "}\n"
@@ -111,12 +138,13 @@ def built(tmp_path_factory):
     project = copy_project(tmp_path_factory.mktemp("built") / "project")
 
     # Wipe W, L and nf so that the writer must write every one
-    schematic = project / SCHEMATIC
-    text = schematic.read_text()
-    wiped, count = re.subn(r"^(W|L|nf)=\S+$", r"\1=1", text, flags=re.M)
-    print("wiped", count, "size attributes in the copy's schematic")
-    assert count == 3 * 16
-    schematic.write_text(wiped)
+    for cell, facts in CELLS.items():
+        schematic = project / schematic_of(cell)
+        text = schematic.read_text()
+        wiped, count = re.subn(r"^(W|L|nf)=\S+$", r"\1=1", text, flags=re.M)
+        print("wiped", count, "size attributes in the copy's schematic of", cell)
+        assert count == 3 * facts["devices"]
+        schematic.write_text(wiped)
 
     result = run_build(project, tmp_path_factory.mktemp("home"))
     return project, result
@@ -128,31 +156,34 @@ def test_build_succeeds(built):
     assert "schematic: done" in result.stdout
 
 
-def test_written_schematic_is_committed(built):
+@pytest.mark.parametrize("cell", CELLS)
+def test_written_schematic_is_committed(built, cell):
     project, result = built
-    print("comparing the written schematic with the committed one")
-    written = (project / SCHEMATIC).read_bytes()
-    committed = (ROOT / SCHEMATIC).read_bytes()
+    print("comparing the written schematic of", cell, "with the committed one")
+    written = (project / schematic_of(cell)).read_bytes()
+    committed = (ROOT / schematic_of(cell)).read_bytes()
     assert written == committed, (
-        "xschem/error_amp.sch differs from what make schematic writes; "
+        f"xschem/{cell}.sch differs from what make schematic writes; "
         "run make schematic and commit the result"
     )
 
 
-def test_netlist_subckt_line(built):
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_subckt_line(built, cell):
     project, result = built
-    subckt, devices = read_netlist(project / NETLIST)
+    subckt, devices = read_netlist(project / netlist_of(cell))
     print("subckt line:", subckt)
-    assert subckt == [".subckt", "error_amp", *PORTS]
+    assert subckt == [".subckt", cell, *CELLS[cell]["ports"]]
 
 
-def test_netlist_sizes(built):
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_sizes(built, cell):
     project, result = built
-    sizes = read_sizes(project / "sizes" / "shuntldo.tcl")
-    subckt, devices = read_netlist(project / NETLIST)
+    sizes = read_sizes(project / "sizes" / "shuntldo.tcl", cell)
+    subckt, devices = read_netlist(project / netlist_of(cell))
     print("devices in the netlist:", sorted(devices))
     assert sorted(devices) == sorted(sizes)
-    assert len(devices) == 16
+    assert len(devices) == CELLS[cell]["devices"]
     for name, (model, width, length, fingers) in sizes.items():
         parameters = devices[name]["parameters"]
         print(name, devices[name]["model"], parameters["W"], parameters["L"], parameters["nf"])
@@ -174,9 +205,20 @@ def test_netlist_nets_match_reference(built):
         assert devices[name]["model"] == reference[name]["model"], name
 
 
-def test_netlist_has_no_model_lines(built):
+def test_driver_nets_match_table(built):
     project, result = built
-    for line in (project / NETLIST).read_text().splitlines():
+    subckt, devices = read_netlist(project / netlist_of("pg_driver"))
+    assert sorted(devices) == sorted(DRIVER_CONNECTIONS)
+    for name, (nodes, model) in sorted(DRIVER_CONNECTIONS.items()):
+        print(name, devices[name]["nodes"])
+        assert devices[name]["nodes"] == nodes, name
+        assert devices[name]["model"] == model, name
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_has_no_model_lines(built, cell):
+    project, result = built
+    for line in (project / netlist_of(cell)).read_text().splitlines():
         assert not re.match(r"\s*\.(lib|include|inc)\s", line, re.I), line
 
 
@@ -201,13 +243,37 @@ def test_bad_sizes_fail(tmp_path, case, instance):
     assert not (project / NETLIST).exists()
 
 
+# Refuse committed sizes of pg_driver with one device edited or dropped
 @pytest.mark.parametrize("instance, old, new", [
-    ("MTAIL", "model=nfet_01v8", "model=nfet_01v8_lvt"),
-    ("MCASP", "mult=1", "mult=2"),
+    ("MPGATE", "model pfet_g5v0d10v5", "model pfet_01v8"),
+    ("MDIODE", "MDIODE  {model nfet_g5v0d10v5 W 30 L 0.5 nf 3}", ""),
 ])
-def test_edited_schematic_fails(tmp_path, instance, old, new):
+def test_bad_driver_sizes_fail(tmp_path, instance, old, new):
     project = copy_project(tmp_path / "project")
-    schematic = project / SCHEMATIC
+    sizes = project / "sizes" / "shuntldo.tcl"
+    text = sizes.read_text()
+    line = next(line for line in text.splitlines() if line.strip().startswith(instance + " "))
+    print(f"changing {old!r} to {new!r} in the sizes of {instance}")
+    assert old in line and text.count(line) == 1
+    sizes.write_text(text.replace(line, line.replace(old, new)))
+    schematic = project / schematic_of("pg_driver")
+    before = schematic.read_bytes()
+
+    result = run_build(project, tmp_path / "home")
+    assert result.returncode != 0
+    assert instance in result.stderr
+    assert schematic.read_bytes() == before
+    assert not (project / netlist_of("pg_driver")).exists()
+
+
+@pytest.mark.parametrize("cell, instance, old, new", [
+    ("error_amp", "MTAIL", "model=nfet_01v8", "model=nfet_01v8_lvt"),
+    ("error_amp", "MCASP", "mult=1", "mult=2"),
+    ("pg_driver", "MN", "mult=1", "mult=2"),
+])
+def test_edited_schematic_fails(tmp_path, cell, instance, old, new):
+    project = copy_project(tmp_path / "project")
+    schematic = project / schematic_of(cell)
 
     # Edit one attribute of one instance in the copy
     print(f"changing {old} to {new} on {instance}")
@@ -220,7 +286,7 @@ def test_edited_schematic_fails(tmp_path, instance, old, new):
     result = run_build(project, tmp_path / "home")
     assert result.returncode != 0
     assert instance in result.stderr
-    assert not (project / NETLIST).exists()
+    assert not (project / netlist_of(cell)).exists()
 
 
 def test_check_netlist_passes_good_netlist():
@@ -252,12 +318,13 @@ def test_check_netlist_refuses(case, message):
     assert message in result.stderr
 
 
-def test_symbol_pins_in_order():
+@pytest.mark.parametrize("cell", CELLS)
+def test_symbol_pins_in_order(cell):
     result = run_tcl(
-        f"puts [denimslope::schematic::symbol_pins {{{ROOT / 'xschem' / 'error_amp.sym'}}}]\n"
+        f"puts [denimslope::schematic::symbol_pins {{{ROOT / 'xschem' / (cell + '.sym')}}}]\n"
     )
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == PORTS
+    assert result.stdout.split() == CELLS[cell]["ports"]
 
 
 @pytest.mark.parametrize("case, message", [
