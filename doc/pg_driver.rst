@@ -1,0 +1,215 @@
+PG driver
+=========
+
+The cell ``pg_driver`` is the PG driver of the LDO half. It drives PG, the
+gate of the pass device MP, from GATE, which the error amplifier's output
+drives. A PMOS mirror pulls PG up with a fixed current and the NMOS MN pulls
+it down, mirrored from the diode MDIODE at GATE. Every device is a 5 V device,
+since PG and VIN reach them. The starting sizes come from the probes of the
+guide LDO loop study, section PG driver.
+
+Ports
+-----
+
+The ports stand in this order in the netlist and the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VIN
+     - supply
+     - 1.36 V to 2.1 V
+     - the regulator's input node, the PMOS sources and their n-well
+   * - VSS
+     - ground
+     - 0 V
+     - common ground, the only substrate tie
+   * - GATE
+     - input
+     - one VGS of MDIODE above VSS
+     - gate of MN and the diode MDIODE, driven by the error amplifier's output
+   * - PG
+     - output
+     - between VSS and VIN
+     - gate of the pass device
+   * - IBIAS
+     - bias input
+     - 5 uA into the pin
+     - sunk by the diode MBIASN
+
+Devices
+-------
+
+W is the total width over all fingers. The sizes are those that
+``sizes/shuntldo.tcl`` gives now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - Drain
+     - Gate
+     - Source and body
+     - W (um)
+     - L (um)
+     - nf
+   * - MN
+     - nfet_g5v0d10v5
+     - PG
+     - GATE
+     - VSS
+     - 20
+     - 0.5
+     - 2
+   * - MDIODE
+     - nfet_g5v0d10v5
+     - GATE
+     - GATE
+     - VSS
+     - 30
+     - 0.5
+     - 3
+   * - MBIASN
+     - nfet_g5v0d10v5
+     - IBIAS
+     - IBIAS
+     - VSS
+     - 5
+     - 2
+     - 1
+   * - MBIASM
+     - nfet_g5v0d10v5
+     - pbias
+     - IBIAS
+     - VSS
+     - 5
+     - 2
+     - 1
+   * - MPDIODE
+     - pfet_g5v0d10v5
+     - pbias
+     - pbias
+     - VIN
+     - 10
+     - 2
+     - 2
+   * - MPULLUP
+     - pfet_g5v0d10v5
+     - PG
+     - pbias
+     - VIN
+     - 15
+     - 2
+     - 3
+   * - MPGATE
+     - pfet_g5v0d10v5
+     - GATE
+     - pbias
+     - VIN
+     - 25
+     - 2
+     - 5
+
+How it works
+------------
+
+The 5 uA bias current enters IBIAS into the diode MBIASN. MBIASM mirrors it
+and draws it out of the PMOS diode MPDIODE, whose gate is pbias. MPULLUP and
+MPGATE mirror MPDIODE by their widths, so MPULLUP pulls PG up with 7.5 uA and
+MPGATE feeds 12.5 uA into the diode MDIODE at GATE. MN mirrors MDIODE at a
+ratio of 20 to 30 and pulls PG down. These are the currents of the width
+ratios at the present sizes, with every device in saturation.
+
+The error amplifier's output moves GATE, and with it the current of MN
+against the fixed pull-up of MPULLUP. PG rises where MN carries less than
+MPULLUP and falls where it carries more. With MPGATE's 12.5 uA alone in
+MDIODE, MN would carry 8.3 uA and take PG down, so PG holds between the
+rails where the error amplifier draws about 1.25 uA out of GATE. There the
+PMOS mirrors draw 25 uA from VIN besides the 5 uA of IBIAS.
+
+You place the cell in a deck as a subcircuit with its ports in order and
+feed IBIAS from VIN, as the benches do, for example
+
+.. code-block:: text
+
+   Ibias vin ibias 5u
+   xdriver vin 0 gate pg ibias pg_driver
+
+Building it
+-----------
+
+You build the netlist and the layout from the sizes with
+
+.. code-block:: sh
+
+   make schematic
+   make layout
+
+``make schematic`` writes W, L and nf from ``sizes/shuntldo.tcl`` into
+``xschem/pg_driver.sch`` and netlists it into
+``build/netlist/pg_driver.spice``, as it does for error_amp. You change a size
+in the sizes file and never in the schematic, since a test fails when the
+committed schematic differs from what the writer writes.
+
+``make layout`` runs ``layout/pg_driver.tcl`` in Magic after the error
+amplifier's generator. It draws every device with the kit's generators from
+the same sizes, in the two rows and the channel that error_amp uses. The
+NMOS devices stand in a 5 V p+ ring on VSS at the bottom. The PMOS devices
+stand in an n-well with a 5 V n+ ring on VIN at the top. Between them runs a
+channel of metal2 tracks, which every terminal reaches through a metal3 stub.
+The generator writes ``build/mag/pg_driver.mag`` and
+``build/gds/pg_driver.gds``. Sizes that it cannot draw stop it with a message
+that names the device, and leave no layout of the cell.
+
+Sign-off state
+--------------
+
+You check the layout with
+
+.. code-block:: sh
+
+   signoff run signoff/shuntldo.toml --only drc,lvs,pex -v
+
+and write the extracted netlist alone, in seconds, with
+
+.. code-block:: sh
+
+   signoff extract signoff/shuntldo.toml pg_driver
+
+which writes ``build/extracted/pg_driver.spice``.
+
+These results come from the first of these commands, the run of 2026-12-22
+on this machine for the commit that brought this guide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - State
+   * - drc
+     - no violation in KLayout's deck and Magic's full rules
+     - pass
+   * - lvs
+     - 7 devices and 5 ports match, ports in the configuration's order
+     - pass
+   * - pex
+     - 99.96 fF of wiring capacitance, no wire resistance
+     - pass
+
+The drawn layers span 28.45 um by 26.40 um, and lvs gives the cell an area
+of 757.2 um2. The PMOS row, of devices 2 um long, is the wider row and sets
+the width.
+
+What is not done
+----------------
+
+No bench or row of the specification reads the cell yet, and the benches of
+the LDO half do not place it. Its PG swing, its gain from GATE to PG and its
+load on the error amplifier are therefore not measured. drc runs no antenna
+and no density rules on it, as on every cell of the project.
