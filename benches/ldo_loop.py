@@ -1,10 +1,11 @@
 """LDO half loop gain"""
 
 # The command of bench ldo_loop. signoff runs it once for each corner, VIN
-# and sample, in the run folder $SIGNOFF_DIR. It places error_amp from
-# $SIGNOFF_NETLIST into the LDO half of benches/ldo_half.spice, breaks the
-# loop at FB with a Tian probe, and finds every unity-gain crossing at each
-# C_L and load with the finder of benches/crossings.py.
+# and sample, in the run folder $SIGNOFF_DIR. It places error_amp and the
+# PG driver pg_driver from $SIGNOFF_NETLIST into the LDO half of
+# benches/ldo_half.spice, breaks the loop at FB with a Tian probe, and finds
+# every unity-gain crossing at each C_L and load with the finder of
+# benches/crossings.py.
 #
 # The C_L and load of the worst point are searched, not only sampled. The
 # bench runs a grid of C_L and loads, then refines around every local least
@@ -70,6 +71,7 @@ OPERATING_POINT = {
     "cs_farad": "@c.xcs.c1[capacitance]",
     "rs_volt": "v(cs)-v(cs_bottom)",
     "pg_volt": "v(pg)",
+    "gate_volt": "v(gate)",
     "vout_volt": "v(vout)",
 }
 
@@ -139,7 +141,11 @@ def deck(stem, work, header, netlist):
         "Vvin vin 0 {vin}",
         "Vref vref 0 0.9",
         "Ibias vin ibias 5u",
-        "xdut vin 0 vref fb pg ibias error_amp",
+        "Idriverbias vin driverbias 5u",
+        "",
+        "* A1 with its inputs swapped into the PG driver",
+        "xdut vin 0 fb vref gate ibias error_amp",
+        "xdriver vin 0 gate pg driverbias pg_driver",
         "",
         "* Tian probe between the divider and FB",
         "Vprobe fb divided dc 0 ac 0",
@@ -255,7 +261,7 @@ def report(kind, capacitor, load, found, bias):
     least = min(crossing.margin for crossing in found)
     listed = ", ".join(f"{crossing.frequency / 1e6:.4g} MHz {crossing.margin:.1f} deg" for crossing in found)
     print(f"ldo_loop: {kind} point C_L {spice_text(capacitor)}F, load {spice_text(load)}A, "
-          f"PG {bias['pg_volt']:.3f} V, expected double zero {bias['zero_hz'] / 1e6:.4g} MHz, "
+          f"PG {bias['pg_volt']:.3f} V, GATE {bias['gate_volt']:.3f} V, expected double zero {bias['zero_hz'] / 1e6:.4g} MHz, "
           f"crossings {listed}")
     print(f"pm_deg = {least:.3f}")
     print(f"crossover_mhz = {found[-1].frequency / 1e6:.5g}", flush=True)

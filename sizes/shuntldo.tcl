@@ -26,11 +26,11 @@ set sizes {
     }
     pg_driver {
         MN      {model nfet_g5v0d10v5 W 20 L 0.5 nf 2}
-        MDIODE  {model nfet_g5v0d10v5 W 30 L 0.5 nf 3}
+        MDIODE  {model nfet_g5v0d10v5 W 40 L 0.5 nf 4}
         MBIASN  {model nfet_g5v0d10v5 W 5 L 2 nf 1}
         MBIASM  {model nfet_g5v0d10v5 W 5 L 2 nf 1}
         MPDIODE {model pfet_g5v0d10v5 W 10 L 2 nf 2}
         MPULLUP {model pfet_g5v0d10v5 W 15 L 2 nf 3}
-        MPGATE  {model pfet_g5v0d10v5 W 25 L 2 nf 5}
+        MPGATE  {model pfet_g5v0d10v5 W 30 L 2 nf 6}
     }
 }

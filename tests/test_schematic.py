@@ -244,15 +244,17 @@ def test_bad_sizes_fail(tmp_path, case, instance):
 
 
 # Refuse committed sizes of pg_driver with one device edited or dropped
+# An empty old text stands for the device's whole entry, whatever its sizes.
 @pytest.mark.parametrize("instance, old, new", [
     ("MPGATE", "model pfet_g5v0d10v5", "model pfet_01v8"),
-    ("MDIODE", "MDIODE  {model nfet_g5v0d10v5 W 30 L 0.5 nf 3}", ""),
+    ("MDIODE", "", ""),
 ])
 def test_bad_driver_sizes_fail(tmp_path, instance, old, new):
     project = copy_project(tmp_path / "project")
     sizes = project / "sizes" / "shuntldo.tcl"
     text = sizes.read_text()
     line = next(line for line in text.splitlines() if line.strip().startswith(instance + " "))
+    old = old or line.strip()
     print(f"changing {old!r} to {new!r} in the sizes of {instance}")
     assert old in line and text.count(line) == 1
     sizes.write_text(text.replace(line, line.replace(old, new)))

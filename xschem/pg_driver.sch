@@ -94,9 +94,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -320 0 1 {name=l4 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -270 0 0 {name=l5 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -320 0 0 {name=MPGATE
-W=25
+W=30
 L=2
-nf=5
+nf=6
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -104,9 +104,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 700 -320 0 1 {name=l6 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 580 -320 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -70 0 0 {name=MDIODE
-W=30
+W=40
 L=0.5
-nf=3
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X

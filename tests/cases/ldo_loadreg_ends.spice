@@ -8,15 +8,22 @@ LDO half load regulation at its two ends
 * benches" of the guide "LDO loop study" shows.
 .param vin = 1.352
 
-* Supply, reference and bias
+* Supply, reference and biases
 Vvin vin 0 {vin}
 Vref vref 0 0.9
 Ibias vin ibias 5u
+Idriverbias vin driverbias 5u
 
-* Device under test
-xdut vin 0 vref fb pg ibias error_amp
+* Device under test and the PG driver
+* A1's inputs are swapped, since the driver inverts: the divider reaches
+* its VREF port and the reference its FB port, and its output drives GATE.
+xdut vin 0 fb vref gate ibias error_amp
+xdriver driversupply 0 gate pg driverbias pg_driver
 
-* Pass device, divider and network
+* Measure the driver's own supply current
+Vdriversupply vin driversupply 0
+
+* Pass device, divider, network and minimum pass current
 .include ../../benches/ldo_half.spice
 
 * Join FB to the divider

@@ -2,22 +2,25 @@ LDO half loop broken by a large L and C
 
 * A second method for the Tian probe of bench ldo_loop. The inductor closes
 * the loop at DC and opens it for the AC sweep, and the drive reaches FB
-* through a large capacitor. A second error_amp, whose FB sits on the
-* divider node, gives that node the input load that the first one gives
-* it in the closed loop. Its PG follows the first one's at DC only.
+* through a large capacitor. A second error_amp, whose divider-side input
+* sits on the divider node, gives that node the input load that the first
+* one gives it in the closed loop. Its output follows the first one's at DC
+* only.
 
 .param vin = 1.352
 .param cl = 100p
 .param load = 0
 
-* Supply, reference and bias
+* Supply, reference and biases
 Vvin vin 0 {vin}
 Vref vref 0 0.9
 Ibias vin ibias 5u
 Ibias_load vin ibias_load 5u
+Idriverbias vin driverbias 5u
 
-* Amplifier in the loop
-xdut vin 0 vref fb pg ibias error_amp
+* Amplifier in the loop, its inputs swapped into the PG driver
+xdut vin 0 fb vref gate ibias error_amp
+xdriver vin 0 gate pg driverbias pg_driver
 .include ../../benches/ldo_half.spice
 
 * Break the loop at FB
@@ -26,9 +29,9 @@ Cinject drive fb 1
 Vdrive drive 0 dc 0 ac 1
 
 * Load the divider node with a second amplifier
-xload vin 0 vref divided pg_load ibias_load error_amp
-Lload pg_load pg 1G
-Cload_pg pg_load 0 5p
+xload vin 0 divided vref gate_load ibias_load error_amp
+Lload gate_load gate 1G
+Cload_gate gate_load 0 1p
 
 * Output capacitor and load
 Cout vout 0 {cl}

@@ -16,15 +16,19 @@ LDO half load step by measure
 .param t_fall = {t_rise + 100n + hold}
 .param t_stop = {t_fall + 100n + hold}
 
-* Supply, reference and bias
+* Supply, reference and biases
 Vvin vin 0 {vin}
 Vref vref 0 0.9
 Ibias vin ibias 5u
+Idriverbias vin driverbias 5u
 
-* Device under test
-xdut vin 0 vref fb pg ibias error_amp
+* Device under test and the PG driver
+* A1's inputs are swapped, since the driver inverts: the divider reaches
+* its VREF port and the reference its FB port, and its output drives GATE.
+xdut vin 0 fb vref gate ibias error_amp
+xdriver vin 0 gate pg driverbias pg_driver
 
-* Pass device, divider and network
+* Pass device, divider, network and minimum pass current
 .include ../../benches/ldo_half.spice
 
 * Join FB to the divider
