@@ -11,16 +11,18 @@ fix, the test or run that covers it, and how far that coverage exists in this
 repository. The last table holds the cases of "Cases from a second review of
 the plan".
 
-This repository holds the project skeleton and the error amplifier A1 (cell
-error_amp). A1 is an xschem schematic with a Magic layout that
-layout/error_amp.tcl builds. Its benches measure DC gain, crossover and phase
-margin driving 5.3 pF in unity feedback, input-referred noise from 100 Hz to
-100 kHz, input offset over 40 fixed-seed mismatch samples, the PG low level at
-ss, -40 C, VIN = 1.36 V, and supply current. Three benches of the same cell
-close A1 around the pass device, the divider and the slow-rolloff network
-with VIN held by a source (the LDO half), and measure its loop gain, load
-regulation and load step. ``signoff run signoff/shuntldo.toml`` judges them
-all after extraction at tt, ss_cold and ff_hot.
+This repository holds the project skeleton, the error amplifier A1 (cell
+error_amp) and the PG driver (cell pg_driver). Each is an xschem schematic
+with a Magic layout that its generator in layout/ builds. A1's benches
+measure DC gain, crossover and phase margin driving 5.3 pF in unity
+feedback, input-referred noise from 100 Hz to 100 kHz, input offset over 40
+fixed-seed mismatch samples, the PG low level at ss, -40 C, VIN = 1.36 V,
+and supply current. Three benches close A1 and the
+driver around the pass device, the divider, the slow-rolloff network and a
+minimum pass current with VIN held by a source (the LDO half), and measure
+its loop gain, load regulation and load step. ``signoff run
+signoff/shuntldo.toml`` judges them all after extraction at tt, ss_cold and
+ff_hot.
 CI (.ci/run) prints its run time and core count.
 
 Every other test or run comes with a later part, which the State column names.
@@ -188,11 +190,15 @@ replace the LDO parts of DR7 and DR8.
        integrates 1/A1 along PG's path at the trimmed ss_cold line.
      - LDO half at ss_cold, VIN 1.352 V, loads 0 to 8 mA, printing PG, and
        loadreg at the same point
-     - Confirmed by ldo_loadreg of the LDO half (row
-       ldo_half_load_regulation): 28.3 mV after extraction at ss_cold,
-       1.352 V, PG 0.094 V at 8 mA, and 17.2 to 18.3 mV at ff_hot, where A1
-       cannot turn MP below the divider's current. Pending. The regulator's
-       loadreg comes with the regulator benches. The guide "LDO loop study" has the figures.
+     - Confirmed by ldo_loadreg of the first LDO half: 28.3 mV after
+       extraction at ss_cold, 1.352 V, PG 0.094 V at 8 mA. Fixed on the LDO
+       half by the PG driver (cell pg_driver) and the minimum pass current:
+       ldo_loadreg (row ldo_half_load_regulation) gives 4.57 mV at ss_cold,
+       1.352 V after extraction with PG at 0.088 V, and at most 3.72 mV at
+       the other CI corners. The engine's integral of 1/A1 comes with the
+       sizing engine, and the regulator's loadreg with the regulator
+       benches. The guide "LDO loop study", section "PG driver", has the
+       figures.
    * - DR13
      - critical
      - With PG as A1's high-impedance node the loop has two low poles, and
@@ -202,9 +208,12 @@ replace the LDO parts of DR7 and DR8.
        whose gain does not follow gm1, and a minimum current through MP.
      - LDO loop bench at C_L 100 pF and 300 nF, loads 0, 1, 8 and 15 mA, at
        ss_cold and ff_hot
-     - Confirmed by ldo_loop (row ldo_half_pm) at tt, ss_cold and ff_hot
-       after extraction: 27.2 degrees at worst, at 100 pF and no load, where
-       Cs and Rs barely move it. Pending. The guide "LDO loop study" has the figures.
+     - Confirmed by ldo_loop of the first LDO half: 27.2 degrees at worst
+       after extraction, at 100 pF and no load. With the PG driver, 200 uA
+       through MP at no load, Rs of 0.5 kOhm and Cs of 5.5 pF, ldo_loop (row
+       ldo_half_pm) gives 47.2 degrees at worst after extraction (ff_hot,
+       300 nF, 7.40 mA) and 51.7 degrees at 100 pF and no load. The guide
+       "LDO loop study", section "PG driver", has the figures.
    * - DR14
      - critical
      - ff, 125 C, C_L 100 pF, Iin 12 mA, 1 to 10 mA in 100 ns. Designs with
@@ -239,7 +248,11 @@ replace the LDO parts of DR7 and DR8.
        the coarse sweep misses
      - Covered by tests/test_crossings.py, and used by ldo_loop. The least
        damping found on the LDO half is 0.008, and the coarse sweep showed
-       every crossing there. The guide "LDO loop study" has the figures.
+       every crossing there. The wrapped phase hid a loop whose phase passes
+       -180 degrees above unity, so the finder now also counts the
+       crossings of the negative real axis left of -1 and reads each margin
+       with that count, with synthetic loops for it in the same tests. The
+       guide "LDO loop study" has the figures.
    * - DR17
      - critical
      - No passive setting of the LDO half holds both the 100 pF step and the
@@ -250,7 +263,12 @@ replace the LDO parts of DR7 and DR8.
        first.
      - ldo_step at 100 pF and ldo_loop at every C_L and load, at the three
        corners, with the transient path in place
-     - Not yet. It comes with the PG driver and the transient path.
+     - In part. The minimum current, 200 uA sunk from VOUT by a 5 V
+       mirror, and the PG driver are in place and settle: ldo_loop holds
+       47.2 degrees at worst after extraction at the CI corners, and ldo_step
+       at 300 nF gives 39.3 mV at worst with VOUT's span over each hold's
+       last quarter at most 85.5 uV. The 100 pF step droops 520 to 532 mV
+       (row ldo_half_load_step, pending) until the transient path comes.
    * - DR18
      - critical
      - Edge detectors that met the 100 pF step left about 125 uA on PG at
@@ -261,7 +279,12 @@ replace the LDO parts of DR7 and DR8.
        a constant-load transient.
      - ldo_loadreg with the path at ss_cold, a constant-load transient at
        every ldo_loop point, and mismatch samples of the path's offset
-     - Not yet. It comes with the PG driver and the transient path.
+     - The driver's oscillation is found:
+       benches/probes/pg_mirror_driver.spice shows its loop gain passing
+       -180 degrees at 34 to 64 MHz with 16 to 18 dB and crossing unity near
+       -255 degrees, which the probe's wrapped phase read as about 77
+       degrees. The chosen driver keeps PG the only integrating node and
+       settles (DR17). The path and its runs come with the transient path.
    * - DR19
      - critical
      - Detectors controlled by V(VIN) - V(VOUT) switch off when VIN sags
@@ -281,7 +304,14 @@ replace the LDO parts of DR7 and DR8.
        corner or sample.
      - LDO half at no load, ss_cold and ff_hot, 40 mismatch samples,
        printing VOUT and the driver current
-     - Not yet. It comes with the PG driver and the transient path.
+     - Does not arise with the chosen driver, which holds no replica of MP
+       and puts no static pull-down on PG besides MN, whose DC current is
+       MPULLUP's at every load. ``signoff sim signoff/shuntldo.toml
+       ldo_loadreg --schematic --corner ss_cold,ff_hot --samples 40`` at
+       VIN 1.352 V gave VOUT at no load from 1.1904 to 1.2088 V at ss_cold
+       and 1.2025 to 1.2206 V at ff_hot, the driver's supply current from
+       13.1 to 14.2 uA and 25.3 to 28.0 uA, and load regulation of at most
+       5.11 mV. The rule binds the transient path when it comes.
    * - DR21
      - major
      - Iin 17 mA, 15 mA of load. A1, the minimum sink, MC and the driver
@@ -291,7 +321,13 @@ replace the LDO parts of DR7 and DR8.
        or more with a row of the project's own.
      - quiescent and loadreg at Iin 17 mA, 15 mA of load, ss_cold and
        ff_hot, printing I(MN)
-     - Not yet. It comes with the regulator benches.
+     - In part. The chosen driver follows no pass current, and ldo_loadreg
+       prints the LDO half's own current, 568 to 589 uA at 15 mA of load
+       after extraction at the CI corners, A1, the driver, the 200 uA
+       minimum current, the divider and MC at Ipass/150 together. The guide
+       "LDO loop study", section "PG driver", gives the budget as a function
+       of the pass current. The shunt current at Iin 17 mA comes with the
+       regulator's quiescent bench.
    * - DR22
      - major
      - MF is a diode that carries only MC's current, so Ro is rds2 ||

@@ -1,24 +1,31 @@
 LDO loop study
 ==============
 
-The LDO half is the error amplifier A1 (cell ``error_amp``) closed around the
-pass device, the divider and the slow-rolloff network, all kit devices, with
-VIN held by a source. Three benches of the cell measure it: the loop gain by a
+The LDO half is the error amplifier A1 (cell ``error_amp``) and the PG
+driver (cell ``pg_driver``) closed around the pass device, the divider, the
+slow-rolloff network and a minimum pass current, all kit devices, with VIN
+held by a source. Three benches of the cells measure it: the loop gain by a
 Tian probe at FB, load regulation, and the 1 to 10 mA load step. signoff runs
-them on A1's extracted netlist at tt, ss_cold and ff_hot, and holds them to the
-specification's limits of pm_ldo, load_regulation and load_step. This is the
-measuring half of the LDO loop study. The choice of PG drive and compensation
-comes next, from these figures.
+them on the extracted netlists at tt, ss_cold and ff_hot, and holds them to
+the specification's limits of pm_ldo, load_regulation and load_step.
 
-The present design misses all three rows. The figures, the device or pole
-behind each worst point, and what they say about DR12 to DR16 of "Design
-review of the Shunt-LDO plan" follow.
+A1 drives PG through the driver, whose gate node is a diode and whose PG
+node is the loop's one integrating node. With 200 uA sunk from VOUT and the
+network retuned, the LDO half now meets the phase margin and load
+regulation rows at the three corners, and the 300 nF step. The 100 pF step
+misses by about nine times and waits for the transient path. Section "PG
+driver" gives the cause of the first probe's oscillation, every variant
+tried, the chosen driver and its figures. The sections after it describe
+the first LDO half, without the driver and the minimum pass current, and
+what its figures said about DR12 to DR16 of "Design review of the
+Shunt-LDO plan".
 
 The LDO half
 ------------
 
-benches/ldo_half.spice builds everything around A1. Each bench places A1 and
-joins FB to the divider node, directly or through the probe.
+benches/ldo_half.spice builds everything around A1 and the driver. Each bench
+places A1 and the driver and joins FB to the divider node, directly or
+through the probe.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +37,11 @@ joins FB to the divider node, directly or through the probe.
    * - A1
      - cell error_amp
      - as built, in the guide "Error amplifier A1"
-     - VIN, VSS, VREF, FB, PG, IBIAS
+     - VIN, VSS, VREF to the divider node, FB to the reference, PG port to GATE, IBIAS
+   * - PG driver
+     - cell pg_driver
+     - as built, in the guide "PG driver"
+     - VIN, VSS, GATE, PG, its own 5 uA bias
    * - MP
      - pfet_g5v0d10v5
      - 150 fingers of 50 um at L = 0.5 um
@@ -44,25 +55,34 @@ joins FB to the divider node, directly or through the probe.
      - one finger of MP, 50 um at L = 0.5 um, so kc = 150
      - VIN to CS, gate PG
    * - Rs
-     - res_high_po_1p41 of 3.08 um
-     - 1.0 kOhm
+     - res_high_po_1p41 of 1.54 um
+     - 0.5 kOhm
      - CS to the bottom of Rs
    * - MF
      - pfet_01v8_lvt
      - 20 um at L = 0.5 um
      - diode from the bottom of Rs to VSS, well at its source
    * - Cs
-     - cap_mim_m3_1, 30.1 um square
-     - 1.83 pF at tt
+     - cap_mim_m3_1, 52 um square
+     - 5.5 pF at tt
      - CS to the divider node
+   * - minimum pass current
+     - nfet_g5v0d10v5, 40 units of 5/2 um against one
+     - 200 uA from a 5 uA bias
+     - VOUT to VSS
 
 MP, MC and MF carry the drain and source areas, perimeters and squares that
 xschem writes for the kit's symbols, from each one's W and nf.
 
 The divider is four equal units so that each sees the same voltage, which
 keeps the poly's voltage coefficient out of the 1:3 ratio. The bench supplies
-the rest, as ideal elements: VIN, VREF at 0.9 V, a 5 uA bias from VIN into
-IBIAS (until the bias cell exists), C_L and the load current.
+the rest, as ideal elements: VIN, VREF at 0.9 V, three 5 uA biases from VIN
+into A1, the driver and the minimum pass current's mirror (until the bias
+cell exists), C_L and the load current.
+
+The driver inverts, so A1's inputs are swapped: the divider node reaches
+its VREF port and the reference its FB port. A1's input pair is symmetric,
+so its rows, measured with the ports as named, still hold.
 
 VIN sits at the two ends of the trimmed line Vin = VOFS/b + Reff (Iin -
 0.8 mA), with VOFS/b at 1.0 V and Reff trimmed to 39.35 Ohm at 27 C.
@@ -163,6 +183,446 @@ at 1.09 times unity rather than 2. ldo_loop at that point gives one crossing,
 point is 1.043 MHz. That run was made with the diffusion areas of MP, MC and
 MF, which left the operating point's values of the table within 0.1%.
 
+That network belongs to the first LDO half. The present one, Rs of 0.5 kOhm
+and Cs of 5.5 pF, was chosen with the PG driver and the minimum pass current
+(section "PG driver").
+
+PG driver
+---------
+
+A1 as first built drives PG itself, and PG then sits at 0.09 V at ss_cold,
+1.352 V and 8 mA, where A1's cascoded pull-down is in triode and the loop
+loses its gain (DR12). This section gives the driver that replaces that
+drive, the minimum pass current and the network retuned with it, and every
+variant tried on the way.
+
+Why the first probe's driver oscillated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first probe's driver is a 5 V NMOS Mn pulling PG against MD, a
+diode-connected replica of kd fingers of MP, with A1's inputs swapped and
+its output on Mn's gate. benches/probes/pg_mirror_driver.spice rebuilds it
+on the present LDO half with kd = 4 and Mn of 100 um, breaks the loop at
+Mn's gate with a Tian probe, and then steps the load by 1% at each end of
+the range. The whole loop crosses that break, the Cs path as well as the
+path through VOUT. Run by hand as its first lines show, at VIN 1.428 V,
+100 pF and 1 mA, it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase reaches -180 deg at
+     - Loop gain there
+     - Unity crossing
+     - Phase at the crossing
+     - Swing after a 1% step, 0 mA / 8 mA
+   * - tt, 27 C
+     - 48.9 MHz
+     - 17.2 dB
+     - 122.4 MHz
+     - -257.2 deg
+     - 182 / 242 mV
+   * - ss, -40 C
+     - 64.2 MHz
+     - 16.3 dB
+     - 152.7 MHz
+     - -261.2 deg
+     - 170 / 198 mV
+   * - ff, 125 C
+     - 34.3 MHz
+     - 17.9 dB
+     - 89.1 MHz
+     - -251.3 deg
+     - 22 / 232 mV
+
+The ss and ff runs take the kit's process sections without the res and cap
+corners of ss_cold and ff_hot. The swing is VOUT's span over the last
+microsecond of a 3 us run.
+
+The loop is unstable in small signal. Its phase passes -180 degrees while its
+gain is still 16 to 18 dB, and it keeps falling to about -255 degrees at the
+crossing. Read with the wrapped phase, +103 degrees at tt, the same crossing
+gives a margin of 77 degrees. A probe of the earlier LDO half with this
+driver, with an ideal 100 uA sink and the first network, read 74.5 degrees
+at 116.7 MHz that way, close to the 79 degrees at 130 MHz that the first
+probe reported. In that probe a transient at tt from the operating point
+grew from numerical noise at about 86 MHz and reached A1's rails within
+200 ns, with largest time steps of 0.1 ns and of 2 ns alike.
+
+The extra lag comes from two integrating nodes in the fast path. Above the
+double zero the loop closes through MC, Rs and Cs into FB, and the gain of
+that path from PG to FB is about gm_MC (Rs + 1/gm_MF) Cs/(Cs + C_A1). Since
+MF is a diode on MC's own current, it stays near 1 at light load and was 2
+(6 dB) at 15 mA in a probe's operating point. A1's output on Mn's gate is a
+high-impedance node and integrates. PG is the diode MD, 1/gm_MD with MP's
+gate of about 5 pF, a pole at gm_MD/C_PG that moves with the load, about
+1 MHz per finger of kd at no load by hand from MP's gm at 210 uA. The two
+poles sit under a crossing of 90 to 150 MHz.
+
+The crossing finder of ldo_loop had the same blind spot, since it too read
+each crossing's wrapped phase. It now counts the crossings of the negative
+real axis left of -1 (section "The crossing finder").
+
+The driver
+~~~~~~~~~~
+
+The cure keeps PG as the loop's only integrating node and moves the second
+stage's gain to a node that does not integrate. The cell ``pg_driver`` (its
+guide, "PG driver", gives the ports, devices and layout) holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Role
+   * - MDIODE
+     - nfet_g5v0d10v5, 4 fingers of 10/0.5 um
+     - diode at GATE, fed 15 uA by MPGATE, which A1's output current moves
+   * - MN
+     - nfet_g5v0d10v5, 2 fingers of 10/0.5 um
+     - pulls PG down, half of MDIODE
+   * - MPULLUP
+     - pfet_g5v0d10v5, 3 fingers of 5/2 um
+     - pulls PG up with 7.5 uA
+   * - MPGATE, MPDIODE, MBIASM, MBIASN
+     - pfet_g5v0d10v5 5/2 um and nfet_g5v0d10v5 5/2 um
+     - mirror the 5 uA bias into the two PMOS sources
+
+GATE is a diode node of about 1/gm_MDIODE, so A1's output no longer
+integrates. Its pole, gm_MDIODE over the gate and wiring capacitance, lies
+well above the crossings. PG is high impedance,
+with MPULLUP's current source against MN. At DC MN carries MPULLUP's current
+at every load, so PG can reach 0.09 V with MN in weak inversion, where its
+drain still has gain at 4.5 Ut. A1's output current into GATE times
+gm_MN/gm_MDIODE is the transconductance that charges PG, half of A1's own,
+so the loop above the PG pole is the first LDO half's with a slower
+integrator, which lowers the crossing at 100 pF and no load away from A1's
+own poles.
+
+A1's inputs are swapped, since MN inverts. MPGATE's 15 uA in MDIODE gives MN
+the 7.5 uA of MPULLUP, so A1's output current is near zero at rest. Every
+device that PG or VIN reaches is a 5 V device. A1's output now sits at 0.57
+to 0.93 V instead of swinging with PG.
+
+The minimum pass current and the network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mirror of 40 units of nfet_g5v0d10v5 5/2 um against one sinks 200 uA from
+VOUT (200.3 to 200.9 uA at the three corners of CI in the loadreg runs
+below).
+It is a 5 V mirror because VOUT follows VIN while the regulator starts. Its
+bias is an ideal 5 uA from VIN until the bias cell exists. It raises gm1 at
+no load, which sets the no-load margin at 100 pF, and it lets the loop hold
+VOUT at no load at ff_hot, where MP alone at VIN - 0.40 V still carries
+10.9 uA (section "What sets the worst points").
+
+The notch of the double zero at 100 nF to 300 nF and high loads set the least
+margin once the minimum current had mended the no-load point. A larger Cs
+lifts it, and a smaller Rs lifts it further with the driver. A larger Cs also
+slows VOUT's settling after the 300 nF step, since PG then runs to VIN on the
+falling edge, MC stops, and the CS node falls by about 0.6 V through Cs into
+FB before MC's small current at 1 mA brings it back. The present network,
+Rs of 0.5 kOhm (res_high_po_1p41 of 1.54 um) and Cs of 5.5 pF
+(cap_mim_m3_1 of 52 um square), holds both.
+
+Variants
+~~~~~~~~
+
+Unless a row says that it ran on the benches, each variant ran in probes of
+the LDO half on the schematic netlist, from a script outside the repository
+that is not committed, with ideal bias and pull-up sources where the row
+says so, and with the first network (Rs 1.0 kOhm, Cs 1.83 pF) unless the
+row names another. Each probe read load regulation from a DC sweep at
+ss_cold, 1.352 V, 0 to 8 mA unless the row names other points, and the least
+margin, with the Nyquist count, over a grid of C_L and loads at the three
+corners of CI: three to eight C_L from 100 pF to 300 nF and three to seven
+loads to 8 or 15 mA, at 1.835 V and in most runs at 1.352 V too. "Not run"
+marks a figure that the probe did not read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Load regulation
+     - Least margin
+     - Verdict
+   * - A1 as built, 100 uA ideal sink (the first LDO half with the sink)
+     - 29.6 mV, 6.4 mV at ff_hot
+     - 32.6 deg in the notch, ff_hot, 300 nF, 15 mA
+     - rejected, A1 loses its gain at low PG
+   * - first probe's mirror driver, kd 1, Mn 100 um, ideal 100 uA sink
+     - 4.4 mV, 8.5 mV at ff_hot and 1.835 V
+     - -75 deg at tt, 1.428 V, 100 pF, 1 mA (kd 4)
+     - rejected, unstable (above)
+   * - mirror driver, kd 2 and 4, Mn 100 and 400 um
+     - 3.4 to 6.3 mV
+     - kd 1 and kd 4 oscillate in the step, kd 2 was not run for margin
+     - rejected
+   * - two-stage, 39 variants: Mn 40 um with an ideal 30 to 100 uA pull-up, Miller Cc of 1 to 20 pF from PG to Mn's gate, nulling Rz of 0 to 3 kOhm, a capacitor of 0 to 15 pF at FB, MC of 10 to 50 um and Cs of 1.8 to 7.3 pF
+     - not run, DC loop gain 95 to 108 dB
+     - -107 to +7 deg, unstable at 300 nF and 15 mA or at 100 pF in every variant
+     - rejected, PG's pole gm_Mn/C_PG sits under the crossing of the Cs path
+   * - A1 with one 5 V pull-down and a 5 V mirror diode in place of its cascoded pull-down, 22 sizes at L of 0.5 to 4 um
+     - 7.1 to 43.6 mV
+     - 15.1 to 42.5 deg for three sizes and four networks with a 100 uA ideal sink. Of six sizes whose own loop ran, the two under 11 mV leave A1 57.4 and 57.6 deg at tt (row ea_pm, 60 deg)
+     - rejected, it breaks a met row of A1
+   * - A1 as built with a wider MP, 200, 250 and 300 fingers, 150 uA kit sink
+     - 19.7, 14.6 and 11.6 mV
+     - not run
+     - rejected
+   * - A1 as built, kit sink of 100 or 150 uA, Cs 2.5 to 7.3 pF, Rs 0.7 to 1.5 kOhm
+     - 29.7 mV
+     - 41.9 to 45.2 deg, and 45.06 deg at ss_cold on the bench with Cs 3.56 pF, Rs 1 kOhm and 150 uA
+     - rejected for load regulation, kept as the network's starting point
+   * - diode-gate driver, ideal sources, MN equal to MDIODE, 2 to 20 fingers of 10 um at L of 0.5 to 2 um, 5 to 40 uA, in part with Cs of 3.6 to 11.4 pF, Rs of 0.5 to 2 kOhm and sinks of 150 to 250 uA
+     - 2.4 to 20.2 mV
+     - 11.2 to 47.3 deg
+     - rejected, more gain at low PG costs margin in the notch
+   * - the same with a resistor from PG to GATE
+     - 3.3 to 13.4 mV at 150 kOhm to 1 MOhm. At 50 to 150 kOhm with 5 to 10 uA VOUT leaves regulation at ff_hot, 37.5 to 618 mV
+     - 15.4 to 46.8 deg
+     - rejected, no better than the sizes alone
+   * - diode-gate driver, MN 2 or 4 fingers against MDIODE of 3 to 6, ideal sources, 8 to 20 uA, Cs 2.6 to 6.1 pF, Rs 0.5 kOhm, 200 uA sink
+     - 5.5 to 14.4 mV
+     - 34.3 to 54.3 deg
+     - the chosen family, a slower integrator than MN equal to MDIODE
+   * - MN 2 and MDIODE 3 fingers of 10/0.5 um, kit mirrors of 7.5 and 12.5 uA, 200 uA kit sink, Cs 6.1 pF, Rs 0.5 kOhm
+     - 3.5 mV
+     - 50.3 deg at tt, 1.835 V, 100 pF, no load, over 8 C_L and 6 or 7 loads. On the benches after extraction 46.5 deg at tt, and 45.4 deg at ss_hot, with VOUT's span over the last quarter of a 300 nF hold 925.7 uV at ss_hot (row ldo_half_settled, 500 uV)
+     - rejected, settling and a thin margin
+   * - the same with MDIODE of 4 fingers, or MPULLUP of 4 and MPGATE of 6 to 8, on the benches on the schematic, 100 pF and no load at 1.835 V
+     - 4.5 to 5.8 mV
+     - 54.6 to 55.6 deg at tt and 52.2 to 53.3 at ss_hot, against 50.5 and 49.1 with 3 fingers
+     - MDIODE of 4 fingers kept
+   * - MN 2 and MDIODE 3 or 4 fingers, Cs 3.6 to 6.1 pF, on the benches on the schematic at tt, ff_hot, ss_hot and tt_hot
+     - not run
+     - 31.8 to 54.8 deg, least at ff_hot, 300 nF and 6 to 7 mA, in the notch, and VOUT's span at ss_hot 63 to 937 uV
+     - Cs of 5.5 pF with 4 fingers kept, 47.2 deg and 337 uV
+   * - chosen: MN 2 and MDIODE 4 fingers of 10/0.5 um, kit mirrors of 7.5 and 15 uA, 200 uA kit sink, Cs 5.5 pF, Rs 0.5 kOhm
+     - 4.57 mV after extraction
+     - 47.2 deg after extraction, ff_hot, 300 nF, 7.4 mA
+     - adopted, figures below
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These come from ``signoff run signoff/shuntldo.toml``, the run that ``make
+signoff`` makes, on the extracted netlists of both cells at the three
+corners of CI, for the commit that adds the driver. Load regulation, with
+the other figures that ldo_loadreg prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - dv_mv
+     - VOUT at no load
+     - PG at no load, full load
+     - GATE at no load, full load
+     - Driver's supply current
+     - LDO half's own current at full load
+   * - ss_cold
+     - 1.352 V
+     - **4.57**
+     - 1.2006 V
+     - 0.284, 0.088 V
+     - 0.910, 0.926 V
+     - 13.6 uA
+     - 497 uA
+   * - ss_cold
+     - 1.835 V
+     - 2.15
+     - 1.2010 V
+     - 0.784, 0.544 V
+     - 0.918, 0.927 V
+     - 26.5 uA
+     - 568 uA
+   * - tt
+     - 1.352 V
+     - 3.56
+     - 1.2026 V
+     - 0.478, 0.245 V
+     - 0.780, 0.794 V
+     - 22.8 uA
+     - 528 uA
+   * - tt
+     - 1.835 V
+     - 1.96
+     - 1.2034 V
+     - 0.980, 0.699 V
+     - 0.769, 0.780 V
+     - 27.0 uA
+     - 583 uA
+   * - ff_hot
+     - 1.352 V
+     - 3.72
+     - 1.2113 V
+     - 0.739, 0.446 V
+     - 0.591, 0.607 V
+     - 26.2 uA
+     - 547 uA
+   * - ff_hot
+     - 1.835 V
+     - 2.35
+     - 1.2105 V
+     - 1.244, 0.900 V
+     - 0.572, 0.587 V
+     - 27.4 uA
+     - 589 uA
+
+Every point is within the sizing target of 7.5 mV. The driver's supply
+current is what its VIN port draws, 27.5 uA by design. At DC all of
+MPULLUP's current flows through MN, so it stays within 0.2 uA of its no-load
+value at full load at every corner. At ss_cold and 1.352 V it is 13.6 uA,
+because MPDIODE's VSG of about 1.15 V leaves MBIASM about 0.2 V, and the
+loop still holds PG there with MN carrying about half its design current.
+VOUT at no load sits 10 to 11 mV high at ff_hot, an offset that load
+regulation does not see.
+
+Over 40 fixed-seed mismatch samples, ``signoff sim signoff/shuntldo.toml
+ldo_loadreg --schematic --corner ss_cold,ff_hot --samples 40`` at VIN
+1.352 V gave load regulation of at most 5.11 mV, VOUT at no load from 1.1904
+to 1.2088 V at ss_cold and from 1.2025 to 1.2206 V at ff_hot, and the
+driver's supply current from 13.1 to 14.2 uA and from 25.3 to 28.0 uA. The
+driver has no replica of MP, so no net static pull-down can run VOUT up to
+VIN at no load (DR20).
+
+Phase margin, the least of each run over its grid and walks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.352 V
+     - 1.835 V
+   * - tt
+     - 58.6 deg, 100 pF, no load
+     - 51.7 deg, 100 pF, no load
+   * - ss_cold
+     - 59.2 deg, 133.4 nF, 1.93 mA
+     - 54.1 deg, 100 pF, no load
+   * - ff_hot
+     - 53.9 deg, 103.7 nF, 1.20 mA
+     - **47.2** deg, 300 nF, 7.40 mA
+
+The load step, dv_mv on the rising and then the falling edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 pF, 1.428 V
+     - 100 pF, 1.835 V
+     - 300 nF, 1.428 V
+     - 300 nF, 1.835 V
+   * - tt
+     - 520.3 / 211.2
+     - 521.6 / 501.2
+     - 39.0 / 32.1
+     - 37.8 / 30.9
+   * - ss_cold
+     - 522.8 / 216.8
+     - 525.1 / 491.9
+     - 39.3 / 32.6
+     - 38.0 / 31.3
+   * - ff_hot
+     - 529.9 / 201.7
+     - 528.3 / **531.8**
+     - 39.3 / 32.3
+     - 38.0 / 31.0
+
+VOUT's span over the last quarter of each level is at most 85.5 uV (tt,
+300 nF, 1.835 V). Every 300 nF point is within 60 mV, and every 100 pF point
+misses by about nine times. The driver's slower integrator and the larger
+Cs slow the loop's answer to the fast droop, 520 to 532 mV against 288 to
+302 mV before, and on the falling edge at 1.835 V VOUT overshoots by about
+0.5 V. The transient path of the next step of the study must carry both.
+
+At the other four corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make characterise`` adds tt_cold, tt_hot, ss_hot and ff_cold. ``signoff sim
+signoff/shuntldo_full.toml ldo_loop``, and the same for ldo_loadreg and
+ldo_step, with ``--corner tt_cold,tt_hot,ss_hot,ff_cold`` on the extracted
+netlists for the same commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least phase margin
+     - Load regulation 1.352 V / 1.835 V
+     - Step at 100 pF, worst edge
+     - Step at 300 nF, worst edge
+   * - tt_cold
+     - 54.4 deg, 1.835 V, 100 pF, no load
+     - 3.88 / 1.97 mV
+     - 452.4 mV
+     - 35.7 mV
+   * - tt_hot
+     - 49.5 deg, 1.835 V, 100 pF, no load
+     - 3.64 / 2.23 mV
+     - 624.6 mV
+     - 43.5 mV
+   * - ss_hot
+     - 49.3 deg, 1.835 V, 100 pF, no load
+     - 3.84 / 2.23 mV
+     - **721.4** mV
+     - 47.7 mV
+   * - ff_cold
+     - 51.8 deg, 1.835 V, 300 nF, 9.19 mA
+     - 3.67 / 1.86 mV
+     - 383.3 mV
+     - 32.1 mV
+
+VOUT's span over the last quarter of each level is at most 330.1 uV (ss_hot,
+300 nF, 1.835 V). Over all seven corners the worst points are 47.2 degrees
+(ff_hot), 4.57 mV (ss_cold) and 721.4 mV (ss_hot, 1.835 V, 100 pF). The hot
+corners droop most at 100 pF, as they did in the first LDO half.
+
+Budget of the LDO half
+~~~~~~~~~~~~~~~~~~~~~~
+
+The currents that follow the pass current are MC's and MF's, Ipass/150 with
+Ipass = load + 200 uA + 10 uA. The driver follows nothing, since MN carries
+MPULLUP's fixed current at every load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current
+     - At 15 mA of load
+   * - A1 with its 5 uA bias
+     - 210 to 220 uA (row ea_current)
+     - 220 uA
+   * - PG driver with its 5 uA bias
+     - 32.5 uA
+     - 32.5 uA
+   * - minimum pass current with its 5 uA bias
+     - 205 uA
+     - 205 uA
+   * - divider
+     - 10 uA
+     - 10 uA
+   * - MC into Rs and MF
+     - Ipass/150
+     - 101 uA
+   * - total
+     - 458 uA + load/150
+     - 568 uA
+
+ldo_loadreg prints the LDO half's own current, all that VIN supplies less
+the load, and gave 568 to 589 uA at 15 mA in the runs above, the ideal
+biases included. That leaves 211 to 232 uA of the 0.8 mA budget for A2, the
+bias cell and the sense path.
+The driver of the first probe with kd 4 took Ipass/37.5 on top, 400 uA at
+15 mA (DR21). The minimum pass current is now the largest part that could
+still shrink, and the no-load margin at 100 pF is what it buys.
+
 The benches
 -----------
 
@@ -195,8 +655,9 @@ bench alone on the schematic with, for example,
 and narrow it with ``--at vin=1.352 --at cl=100p --at load=0`` (one ``--at``
 for each parameter, since a comma makes a sweep). In ldo_loop a fixed
 ``cl`` or ``load`` leaves that axis one value, and the search then runs along
-the other, so both together give one point. ``--at cs_side=...`` and
-``--at rs_length=...`` reach the network's sizes in benches/ldo_half.spice.
+the other, so both together give one point. ``--at cs_side=...``,
+``--at rs_length=...`` and ``--at sink_units=...`` reach the network's sizes
+and the minimum pass current in benches/ldo_half.spice.
 
 The decks of ldo_loadreg and ldo_step, and the case decks of tests/cases
 that follow them, give "Defaults for a run by hand" so that you can also run
@@ -204,21 +665,21 @@ them in ngspice outside signoff. signoff runs every deck with the kit's
 ngspice start-up file, which sets ngbehavior=hsa, and a run by hand must
 load it too. ngspice looks for a start-up file named .spiceinit in the
 folder where it runs and then in your HOME, so copy the kit's file there
-under that name, with the LDO half, and add the models and A1's netlist
-after the deck's title line:
+under that name, with the LDO half, and add the models and the netlists of
+A1 and the driver after the deck's title line:
 
     mkdir -p build/hand
     cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit build/hand/.spiceinit
     cp benches/ldo_half.spice build/hand/
-    sed "1a .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include ../netlist/error_amp.spice" benches/ldo_loadreg.spice > build/hand/ldo_loadreg.spice
+    sed "1a .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include ../netlist/error_amp.spice\n.include ../netlist/pg_driver.spice" benches/ldo_loadreg.spice > build/hand/ldo_loadreg.spice
     cd build/hand && ngspice -b ldo_loadreg.spice
 
 A case deck runs the same way from build/hand, where its
 ``../../benches/ldo_half.spice`` reaches the bench's copy. This run gave
-dv_mv of 5.1901 mV and VOUT of 1.19319 V at no load, the same as ``signoff
+dv_mv of 3.5746 mV and VOUT of 1.2026 V at no load, the same as ``signoff
 sim signoff/shuntldo.toml ldo_loadreg --schematic --corner tt --at
-vin=1.352``. With ``ngspice -n``, which skips .spiceinit, it gave 6.0618 mV
-and 1.19632 V.
+vin=1.352``. With ``ngspice -n``, which skips .spiceinit, it gave 3.3537 mV
+and 1.1979 V.
 
 ldo_step holds each level for 4 us at 100 pF and 400 us at 300 nF, and its
 largest time step is 2 ns, 50 points along each ramp. The run starts from
@@ -227,10 +688,10 @@ is still held in full, so that a loop that oscillates or drifts away from
 that point has the time to show it before the rising edge. Row
 ldo_half_settled, the project's own, holds VOUT's span over the last quarter
 of each level to 500 uV, since each edge's dv_mv is read against that
-level. ``signoff sim signoff/shuntldo.toml ldo_step --schematic --corner C``
-gave at most 2.7 uV at tt, 27.8 uV at ss_cold and 0.22 uV at ff_hot, each
-at 300 nF and VIN 1.835 V, and the same runs on the extracted netlist 2.8,
-29.9 and 0.19 uV. The full first hold made each 300 nF point about 40%
+level. For the first LDO half, ``signoff sim signoff/shuntldo.toml ldo_step
+--schematic --corner C`` gave at most 2.7 uV at tt, 27.8 uV at ss_cold and
+0.22 uV at ff_hot, each at 300 nF and VIN 1.835 V, and the same runs on the
+extracted netlist 2.8, 29.9 and 0.19 uV. The full first hold made each 300 nF point about 40%
 longer, 41 s against 28 to 30 s alone on the schematic at tt, and 114 s
 against 80 s after extraction at 1.835 V. A 1 ns step changed dv_mv by
 0.08 mV or less at three points.
@@ -239,10 +700,11 @@ The crossing finder
 -------------------
 
 ldo_loop is a command bench (benches/ldo_loop.py), because the finder adds AC
-points where the loop gain needs them. Each run places A1 from
-$SIGNOFF_NETLIST into the LDO half and breaks the loop at FB with a voltage
-source from the divider node to FB and a current source into the divider
-node. Two AC runs, one for each source, give T_v = -v(divider)/v(FB) and
+points where the loop gain needs them. Its configuration names both cells,
+so that signoff's netlist holds the driver too. Each run places A1 and the
+driver from $SIGNOFF_NETLIST into the LDO half and breaks the loop at FB
+with a voltage source from the divider node to FB and a current source into
+the divider node. Two AC runs, one for each source, give T_v = -v(divider)/v(FB) and
 T_i = i(divider side)/i(FB side), and the loop gain is
 
     T = (T_v T_i - 1) / (T_v + T_i + 2)
@@ -255,12 +717,25 @@ inside every bracket where ``|T| - 1`` changes sign, and around every dip of ``|
 above unity and every peak below it, until each bracket is narrower than 1e-4
 of its frequency. A round is one ngspice run over every point that still
 needs points. A dip that the coarse points read more than 100 times above
-unity is not refined, so a notch narrower than the coarse spacing under a
-flat gain of about 1000 or more is found only if the dense band covers it.
-tests/test_crossings.py keeps that case as a listed miss (damping 0.0002).
-The phase margin of a crossing is 180 degrees less the
-magnitude of the wrapped phase, interpolated the short way round, and pm_deg
-is the least over all crossings. A loop that never crosses unity, one still
+unity is not refined. A notch narrower than the coarse spacing under a flat
+gain of about 1000 or more was once found only if the dense band covered it.
+Where the phase passes -180 degrees beside such a notch, the refinement of
+the imaginary part's sign change (below) now lands points in it, and
+tests/test_crossings.py holds that case (damping 0.0002), which was a listed
+miss before. A notch under a flat gain whose phase stays away from -180
+degrees still needs the dense band.
+The finder also counts the crossings of the negative real axis left of -1,
++1 where the phase falls through -180 degrees and -1 where it comes back, and
+refines each sign change of the loop gain's imaginary part where ``|T|`` may be
+above unity until it can place that crossing. The phase margin of a crossing
+is 180 degrees less the magnitude of its phase, taken on from the phase below
+it with that count, and pm_deg is the least over all crossings. A loop whose
+phase passes -180 degrees while ``|T|`` is above unity therefore reports a
+negative margin at the crossing beyond, however its phase wraps there, and a
+conditionally stable loop that comes back above -180 degrees before its
+crossing reports that crossing's own margin. Before the count the finder read
+each crossing's wrapped phase, the blind spot of section "Why the first
+probe's driver oscillated". A loop that never crosses unity, one still
 above unity at 1 GHz, a crossing left unresolved after 40 rounds, a failed
 ngspice run and a missing or garbled AC file each make the bench exit
 non-zero, which fails the row.
@@ -269,7 +744,10 @@ tests/test_crossings.py holds the finder to synthetic loops: three crossings
 with the worst first and then last, a double zero of damping 0.004 whose notch
 reaches 0.5 of unity (its lower crossing, near 30 degrees, found to 1e-5 of
 its frequency), the same notch between the points of a 20-a-decade sweep,
-phases of 180, -179.2, 179.2 and -417 degrees at a crossing, no crossing, a
+phases of 180, -179.2, 179.2 and -417 degrees at a crossing, an unstable loop
+of three poles whose phase passes -180 degrees above unity, two conditionally
+stable loops, a phase of -180 degrees at ``|T|`` just above and just below
+unity, axis crossings left unrefined or too fast to place, no crossing, a
 loop just above and just below unity at 1 GHz, and missing and garbled
 files. tests/test_ldo_loop.py compares one point with the same loop broken by
 a 1 GH inductor and driven through a 1 F capacitor
@@ -337,14 +815,18 @@ walk along the load at tt, VIN 1.835 V and 150 nF on the schematic, and runs
 its least refined point again as a point of its own. Both gave 37.193
 degrees at 3.394 mA.
 
-Results after extraction
-------------------------
+Results of the first LDO half
+-----------------------------
 
-The figures below come from ``signoff sim signoff/shuntldo.toml ldo_loop``
-and ``signoff sim signoff/shuntldo.toml ldo_loadreg ldo_step`` on the
-extracted netlist at the three corners of CI,
-the same runs that ``make signoff`` makes, made for the commit that searches
-C_L and load, with MP, MC and MF carrying their diffusion areas.
+This section and the four after it describe the first LDO half: A1 driving
+PG itself, no minimum pass current, Rs of 1.0 kOhm and Cs of 1.83 pF. Section
+"PG driver" gives the present design's figures. The figures below come from
+``signoff sim signoff/shuntldo.toml ldo_loop`` and ``signoff sim
+signoff/shuntldo.toml ldo_loadreg ldo_step`` on the extracted netlist at the
+three corners of CI, the same runs that ``make signoff`` made, for the commit
+that searches C_L and load, with MP, MC and MF carrying their diffusion
+areas. Their margins were read with the wrapped phase, before the finder
+counted the axis crossings.
 
 Phase margin, the least of each run over its grid and walks, with the point
 where it fell. The last two columns give the least among the points at C_L of
@@ -717,9 +1199,9 @@ fall beside the least, with 206 and 218 points against 667.
 What is missed
 --------------
 
-signoff/pending lists the three rows with their worst points. They stay open
-until the PG driver, the minimum pass current and the transient path of the
-next steps of the study close them.
+signoff/pending lists the rows that the LDO half still misses, with their
+worst points. The phase margin and load regulation rows are met at the
+three corners of CI after extraction and left the list with the driver.
 
 .. list-table::
    :header-rows: 1
@@ -727,12 +1209,10 @@ next steps of the study close them.
    * - Row
      - Worst after extraction (CI corners)
      - Limit
-   * - ldo_half_pm
-     - 27.2 deg at tt, 1.835 V, 100 pF, no load, and 30.7 deg at ff_hot, 124.1 nF, 9.19 mA in the notch
-     - 45 deg
-   * - ldo_half_load_regulation
-     - 28.3 mV at ss_cold, 1.352 V
-     - 10 mV
    * - ldo_half_load_step
-     - 302.3 mV at ff_hot, 1.428 V, 100 pF (406.2 mV at ss_hot over seven corners)
+     - 531.8 mV at ff_hot, 1.835 V, 100 pF, and 520 to 532 mV at every 100 pF point. Every 300 nF point is met
      - 60 mV
+
+The transient path of the next step of the study is what must close it
+(DR17). The driver leaves A1's own row ea_gain_low_vin as it was, since that
+row measures A1 alone driving 5.3 pF.

@@ -71,9 +71,9 @@ W is the total width over all fingers. The sizes are those that
      - GATE
      - GATE
      - VSS
-     - 30
+     - 40
      - 0.5
-     - 3
+     - 4
    * - MBIASN
      - nfet_g5v0d10v5
      - IBIAS
@@ -111,9 +111,9 @@ W is the total width over all fingers. The sizes are those that
      - GATE
      - pbias
      - VIN
-     - 25
+     - 30
      - 2
-     - 5
+     - 6
 
 How it works
 ------------
@@ -121,16 +121,22 @@ How it works
 The 5 uA bias current enters IBIAS into the diode MBIASN. MBIASM mirrors it
 and draws it out of the PMOS diode MPDIODE, whose gate is pbias. MPULLUP and
 MPGATE mirror MPDIODE by their widths, so MPULLUP pulls PG up with 7.5 uA and
-MPGATE feeds 12.5 uA into the diode MDIODE at GATE. MN mirrors MDIODE at a
-ratio of 20 to 30 and pulls PG down. These are the currents of the width
+MPGATE feeds 15 uA into the diode MDIODE at GATE. MN mirrors MDIODE at a
+ratio of 20 to 40 and pulls PG down. These are the currents of the width
 ratios at the present sizes, with every device in saturation.
 
 The error amplifier's output moves GATE, and with it the current of MN
 against the fixed pull-up of MPULLUP. PG rises where MN carries less than
-MPULLUP and falls where it carries more. With MPGATE's 12.5 uA alone in
-MDIODE, MN would carry 8.3 uA and take PG down, so PG holds between the
-rails where the error amplifier draws about 1.25 uA out of GATE. There the
-PMOS mirrors draw 25 uA from VIN besides the 5 uA of IBIAS.
+MPULLUP and falls where it carries more. With MPGATE's 15 uA alone in
+MDIODE, MN carries the 7.5 uA of MPULLUP, so PG holds between the rails with
+the error amplifier's output current near zero. The PMOS mirrors then draw
+27.5 uA from VIN besides the 5 uA of IBIAS.
+
+GATE is a diode node and does not integrate, and PG, between a current
+source and MN, is the LDO loop's one integrating node. At DC MN carries
+MPULLUP's current at every load, so the loop keeps its gain where PG must
+fall to about 0.09 V, with MN in weak inversion. The guide "LDO loop study",
+section "PG driver", gives the reasons and the figures.
 
 You place the cell in a deck as a subcircuit with its ports in order and
 feed IBIAS from VIN, as the benches do, for example
@@ -183,8 +189,10 @@ and write the extracted netlist alone, in seconds, with
 
 which writes ``build/extracted/pg_driver.spice``.
 
-These results come from the first of these commands, the run of 2026-12-22
-on this machine for the commit that brought this guide.
+These results come from ``signoff run signoff/shuntldo.toml``, the run of
+2026-12-22 on this machine for the commit that places the driver in the
+LDO half with MDIODE of four fingers. The first command gave the same
+verdicts for the commit that brought this guide.
 
 .. list-table::
    :header-rows: 1
@@ -199,17 +207,17 @@ on this machine for the commit that brought this guide.
      - 7 devices and 5 ports match, ports in the configuration's order
      - pass
    * - pex
-     - 99.96 fF of wiring capacitance, no wire resistance
+     - 108.3 fF of wiring capacitance, no wire resistance
      - pass
 
-The drawn layers span 28.45 um by 26.40 um, and lvs gives the cell an area
-of 757.2 um2. The PMOS row, of devices 2 um long, is the wider row and sets
-the width.
+The drawn layers span 30.74 um by 26.40 um, and lvs gives the cell an area
+of 818.2 um2.
 
 What is not done
 ----------------
 
-No bench or row of the specification reads the cell yet, and the benches of
-the LDO half do not place it. Its PG swing, its gain from GATE to PG and its
-load on the error amplifier are therefore not measured. drc runs no antenna
-and no density rules on it, as on every cell of the project.
+The three benches of the LDO half place the cell, and their rows judge it
+after extraction with the error amplifier, as the guide "LDO loop study"
+describes. No bench of its own measures its PG swing or its gain from GATE
+to PG alone. drc runs no antenna and no density rules on it, as on every
+cell of the project.

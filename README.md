@@ -37,14 +37,15 @@ which builds the device tables and the netlists, then runs `build/venv/bin/pytho
 
 Each command does its own set-up. Both check that xschem, Magic, ngspice, netgen, KLayout, signoff and the kit are there, since no package installs them, and create the .xschem folder that xschem's batch mode needs in your HOME. `make test` also installs Debian's tcl and python3-venv where they are missing. It then makes a virtual environment in build/venv from the first python3 on your PATH, or from the one that you name with `make test PYTHON=/path/to/python3`, and installs the Python packages of requirements.txt into it. Debian's own python3 is externally managed and takes no packages from pip, which is why the tests run from the venv. The venv stays between runs and is made again when that python3 changes, and `make clean` removes it with the rest of build. `make setup` does all of the set-up alone.
 
-The schematic build prints two lines of `tclvareval(): error executing ... can't read "simulate_bg"`. xschem 3.4.7 prints them in batch mode whenever it saves a changed schematic, with or without the project's xschemrc, and they do no harm.
+The schematic build prints four lines of `tclvareval(): error executing ... can't read "simulate_bg"`, two for each saved schematic. xschem 3.4.7 prints them in batch mode whenever it saves a changed schematic, with or without the project's xschemrc, and they do no harm.
 
 ## What exists
 
 | Cell | Guide | State |
 |---|---|---|
 | error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain_low_vin is missed at the hot corners with VIN = 1.4 V |
-| the LDO half, A1 with the pass device, divider and slow-rolloff network of kit devices | doc/ldo_loop_study.rst | benches of error_amp after extraction; phase margin, load regulation and the 100 pF load step are missed |
+| pg_driver, the PG driver of the LDO half | doc/pg_driver.rst | drawn, clean in drc, lvs and pex, benched in the LDO half after extraction |
+| the LDO half, A1 and the PG driver with the pass device, divider, slow-rolloff network and minimum pass current of kit devices | doc/ldo_loop_study.rst | benches of both cells after extraction; phase margin, load regulation and the 300 nF load step are met, the 100 pF load step is missed |
 
 The regulator around them is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
 
@@ -63,7 +64,7 @@ A clean clone's `bash .ci/run` took 424 s on this machine's 8 cores, and 1080 s 
 | tables | sweeps the devices with ngspice into build/tables, one process a core, then runs the mismatch runs |
 | benchmark-tables | builds the tables into an empty build/benchmark/tables and prints the time and size |
 | schematic | writes the sizes into the xschem schematics and netlists them into build/netlist |
-| layout | draws the layout from the sizes with Magic into build/gds |
+| layout | draws the layout of every cell from the sizes with Magic into build/gds |
 | signoff | runs schematic and layout, then signoff on signoff/shuntldo.toml |
 | characterise | runs schematic and layout, then signoff on signoff/shuntldo_full.toml at all seven corners |
 | test | installs what the tests use, runs tables and schematic, then the pytest and tcltest suites from build/venv |
@@ -99,7 +100,7 @@ To run a script in xschem without a window, as `make schematic` does, give it -r
 | benches | ngspice decks and their post-processing |
 | signoff | configuration, locked limits copy, pending list |
 | tests | pytest and tcltest, with their own inputs in tests/cases |
-| doc | guides of the device tables, error_amp and the LDO loop study, and the design review |
+| doc | guides of the device tables, error_amp, pg_driver and the LDO loop study, and the design review |
 | build | everything the make targets write, with the venv, ignored by git |
 
 The plan adds the folder specs for the spec dicts, tests/fixtures for files from elsewhere and tests/faults for the patches of the planted faults, and modules for sizing, compensation and the shunt model to the package. None of them exists yet, and neither does the datasheet.
