@@ -9,7 +9,7 @@
 from pathlib import Path
 
 import pytest
-from signoff_sim import simulate, value
+from signoff_sim import printed, simulate, value
 from test_benches import circuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,3 +60,25 @@ def test_step_against_measures():
     # Match each edge in the bench's order, rising first
     assert rise != pytest.approx(fall, abs=5)
     assert edges == pytest.approx([rise, fall], abs=0.5)
+
+
+# Check the currents that ldo_loadreg prints against hand values
+# The sink is 40 units of the 5 uA bias. The driver draws MPDIODE's 5 uA,
+# MPULLUP's 7.5 uA and MPGATE's 15 uA from its VIN port. At no load the LDO
+# half's own current is A1's, which error_amp_current measures at 1.8 V,
+# the driver's, the sink's, the divider's 10 uA at 1.2 V, the two 5 uA
+# biases of the driver and the sink, and MC's 1/150 of MP's 210 uA.
+def test_loadreg_currents_against_hand_values():
+    print("tt, VIN 1.835 V, 0 to 15 mA")
+    folder, _ = simulate(SIGNOFF, "ldo_loadreg", "tt", "vin=1.835")
+    figures = printed(folder, "ldo_loadreg", "tt_vin_1.835")
+    _, rows = simulate(SIGNOFF, "error_amp_current", "tt", "vin=1.8")
+    amplifier = value(rows, "ea_current", "tt vin=1.8")
+    parts = amplifier + figures["driver_noload_ua"] + figures["sink_ua"] + 10.0 + 2 * 5.0 + 210.0 / 150
+    print(f"sink {figures['sink_ua']:.2f} uA, driver {figures['driver_noload_ua']:.2f} and "
+          f"{figures['driver_full_ua']:.2f} uA, no load {figures['quiescent_noload_ua']:.1f} uA "
+          f"against {parts:.1f} uA by parts")
+    assert figures["sink_ua"] == pytest.approx(40 * 5.0, rel=0.02)
+    assert figures["driver_noload_ua"] == pytest.approx(5.0 + 7.5 + 15.0, rel=0.1)
+    assert figures["driver_full_ua"] == pytest.approx(figures["driver_noload_ua"], rel=0.02)
+    assert figures["quiescent_noload_ua"] == pytest.approx(parts, rel=0.03)
