@@ -646,8 +646,9 @@ The benches
      - dv_mv on each edge, droop_mv, overshoot_mv, and span_uv, VOUT's span over the last quarter of each level
      - ldo_half_load_step, at most 60 mV, and ldo_half_settled, at most 500 uV
 
-Each row of signoff/shuntldo_cells.toml names cell = "error_amp", so signoff
-runs the bench on A1's extracted netlist in ``make signoff``. You run one
+Each row of signoff/shuntldo_cells.toml names cell = "error_amp", and the
+benches place both cells, so signoff runs each bench on the extracted
+netlists of A1 and the driver in ``make signoff``. You run one
 bench alone on the schematic with, for example,
 
     signoff sim signoff/shuntldo.toml ldo_loop --schematic --corner ss_cold
@@ -753,9 +754,11 @@ files. tests/test_ldo_loop.py compares one point with the same loop broken by
 a 1 GH inductor and driven through a 1 F capacitor
 (tests/cases/ldo_loop_broken.spice). A second copy of A1, whose input sits on
 the divider node, loads that node as the first does in the closed loop.
-At tt, VIN 1.352 V, 100 pF and no load the two agree to 0.001 degrees (29.067
-degrees at 3.477 MHz in the run of ``python3 -m pytest tests/test_ldo_loop.py``
-for the commit that searches C_L and load). Without the second copy the
+For the first LDO half at tt, VIN 1.352 V, 100 pF and no load the two agree
+to 0.001 degrees (29.067 degrees at 3.477 MHz in the run of ``python3 -m
+pytest tests/test_ldo_loop.py`` for the commit that searches C_L and load).
+The broken loop's deck places the driver too, and the test holds the two to
+2 degrees. Without the second copy the
 broken loop read 33.6 degrees, in a run made before MP, MC and MF carried
 their diffusion areas.
 
@@ -812,8 +815,8 @@ miss. A dip a factor of 1.3 wide, centred between the grid points of both
 axes, leaves under 0.1 degree at its nearest grid points, starts no walk, and
 is missed by 6.7 degrees. tests/test_ldo_loop.py runs the
 walk along the load at tt, VIN 1.835 V and 150 nF on the schematic, and runs
-its least refined point again as a point of its own. Both gave 37.193
-degrees at 3.394 mA.
+its least refined point again as a point of its own. For the first LDO
+half both gave 37.193 degrees at 3.394 mA.
 
 Results of the first LDO half
 -----------------------------
