@@ -257,7 +257,7 @@ MF is a diode on MC's own current, it stays near 1 at light load and was 2
 (6 dB) at 15 mA in a probe's operating point. A1's output on Mn's gate is a
 high-impedance node and integrates. PG is the diode MD, 1/gm_MD with MP's
 gate of about 5 pF, a pole at gm_MD/C_PG that moves with the load, about
-1 MHz per finger of kd at no load by hand from MP's gm at 210 uA. The two
+1 MHz per finger of kd at no load, estimated from MP's gm at 210 uA. The two
 poles sit under a crossing of 90 to 150 MHz.
 
 The crossing finder of ldo_loop had the same blind spot, since it too read
