@@ -1,4 +1,7 @@
-error_amp loop gain
+* Error amplifier loop in unity feedback
+
+* The circuit of bench error_amp_loop. benches/error_amp_loop.py includes it
+* after $SIGNOFF_HEADER and $SIGNOFF_NETLIST and adds the control section.
 
 * Supply and bias
 Vvin vin 0 {vin}
@@ -23,24 +26,3 @@ Vdrive drive 0 dc 0 ac 1
 
 * Load PG with the pass device gate
 Cgate pg 0 5.3p
-
-.control
-set num_threads=1
-ac dec 50 1 1G
-
-* Form the loop gain
-let loop = -v(pg)/v(vref)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-
-* Measure gain, crossover and margin
-meas ac gain_db find loop_db at=1
-meas ac crossover_hz when loop_db=0
-meas ac crossover_phase find loop_phase when loop_db=0
-let crossover_mhz = crossover_hz/1e6
-let pm_deg = 180 + crossover_phase
-echo "crossover_mhz = $&crossover_mhz"
-echo "pm_deg = $&pm_deg"
-.endc
-
-.end

@@ -1,4 +1,8 @@
-error_amp loop gain with PG where the pass device carries 8 mA
+* Error amplifier loop with PG where the pass device carries 8 mA
+
+* The circuit of bench error_amp_loop_pass. benches/error_amp_loop.py
+* includes it after $SIGNOFF_HEADER and $SIGNOFF_NETLIST and adds the
+* control section.
 
 * The bench error_amp_loop holds PG at vin - 1.0 V instead.
 * Here a replica of the pass device, 7.5 mm at L = 0.5 um carrying 8 mA,
@@ -29,23 +33,3 @@ Vdrive drive 0 dc 0 ac 1
 
 * Load PG with the pass device gate
 Cgate pg 0 5.3p
-
-.control
-set num_threads=1
-op
-let pg_v = v(pg)
-echo "pg_v = $&pg_v"
-ac dec 50 1 1G
-
-* Measure gain, crossover and margin
-let loop = -v(pg)/v(vref)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac gain_db find loop_db at=1
-meas ac crossover_hz when loop_db=0
-meas ac crossover_phase find loop_phase when loop_db=0
-let pm_deg = 180 + crossover_phase
-echo "pm_deg = $&pm_deg"
-.endc
-
-.end

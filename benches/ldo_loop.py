@@ -17,16 +17,23 @@
 # highest crossing, for every grid and refined point. A failed ngspice run,
 # an undecided loop or an unsettled search exits non-zero, which voids the
 # run.
+#
+# The option --form chooses the grid. The full grid runs in `make
+# characterise`, and the short grid, half as dense in log along each axis,
+# runs in CI. Each top configuration passes it from its [vars] entry
+# ldo_loop_form. A missing or unknown form exits with status 2.
 
+import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from crossings import Band, Finder, LoopError, read_wrdata, tian
 from range_search import Axis, Search, SearchError
+from spice import BenchError, run
+from spice import number as spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 HALF = ROOT / "benches" / "ldo_half.spice"
@@ -43,6 +50,20 @@ LOADS_BELOW_5MA = [0.0, 10e-6, 30e-6, 70e-6, 150e-6, 300e-6, 600e-6, 1.2e-3, 2.4
 LOADS_LOW_END = LOADS_BELOW_5MA + [8e-3]
 LOADS_HIGH_END = LOADS_BELOW_5MA + [9.6e-3, 15e-3]
 
+# Short grid of CI, two C_L a decade from 100 pF and 300 nF last
+SHORT_CAPACITORS = [100e-12 * 10 ** (index / 2) for index in range(7)] + [300e-9]
+
+# Short load grid, MP's current four times or less between neighbouring loads
+SHORT_LOADS_BELOW_5MA = [0.0, 30e-6, 150e-6, 600e-6, 2.4e-3]
+SHORT_LOADS_LOW_END = SHORT_LOADS_BELOW_5MA + [8e-3]
+SHORT_LOADS_HIGH_END = SHORT_LOADS_BELOW_5MA + [9.6e-3, 15e-3]
+
+# Grid of each form, C_L and the loads at each end of the line
+FORMS = {
+    "full": (CAPACITORS, LOADS_LOW_END, LOADS_HIGH_END),
+    "short": (SHORT_CAPACITORS, SHORT_LOADS_LOW_END, SHORT_LOADS_HIGH_END),
+}
+
 # Coarse sweep of every point
 COARSE = [Band(1.0, 1e9, 100, "dec")]
 
@@ -53,12 +74,6 @@ DIVIDER_PARALLEL = 22.5e3
 # Dense band around the expected double zero
 DENSE_SPAN = 4.0
 DENSE_POINTS = 1000
-
-# ngspice log lines that void a run
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"is not a valid|undefined parameter|unable to open", re.I)
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 OPERATING_POINT = {
     "gm_pass": "@m.xmp.msky130_fd_pr__pfet_g5v0d10v5[gm]",
@@ -76,19 +91,6 @@ OPERATING_POINT = {
 }
 
 
-class BenchError(RuntimeError):
-    """A run that gives no figure"""
-
-
-# Read a SPICE number
-def spice_number(text):
-    """Return the value of a SPICE number such as 100p or 1.5meg"""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
-
-
 # Write a value with its SPICE prefix
 def spice_text(value):
     """Return a value with four digits and a prefix, such as 177.8p"""
@@ -101,18 +103,21 @@ def spice_text(value):
 
 
 # Axes of the run
-def axes(environment):
-    """Return the C_L and load axes of the run
+def axes(environment, form="full"):
+    """Return the C_L and load axes of the run on the grid of form
 
     SIGNOFF_VIN chooses the load range. SIGNOFF_CL and SIGNOFF_LOAD, which a
     row's at or `signoff sim --at` may set, fix that axis at one value, and
     the search then runs along the other.
     """
+    if form not in FORMS:
+        raise BenchError(f"unknown form {form!r}: the forms are {', '.join(FORMS)}")
+    grid_capacitors, loads_low_end, loads_high_end = FORMS[form]
     if "SIGNOFF_VIN" not in environment:
         raise BenchError("SIGNOFF_VIN is not set: the bench needs a row with at = {vin = [...]}")
     vin = spice_number(environment["SIGNOFF_VIN"])
-    loads = LOADS_LOW_END if vin < LOW_END_VIN else LOADS_HIGH_END
-    capacitors = [spice_number(environment["SIGNOFF_CL"])] if "SIGNOFF_CL" in environment else CAPACITORS
+    loads = loads_low_end if vin < LOW_END_VIN else loads_high_end
+    capacitors = [spice_number(environment["SIGNOFF_CL"])] if "SIGNOFF_CL" in environment else grid_capacitors
     loads = [spice_number(environment["SIGNOFF_LOAD"])] if "SIGNOFF_LOAD" in environment else loads
     try:
         return [Axis("C_L", capacitors), Axis("load", loads)]
@@ -178,23 +183,9 @@ def deck(stem, work, header, netlist):
 # Run ngspice on one round
 def simulate(folder, stem, work, header, netlist):
     """Run one round and return {point index: operating-point values}"""
-    deck_path = folder / f"{stem}.sp"
-    log_path = folder / f"{stem}.log"
-    messages_path = folder / f"{stem}.messages"
-    deck_path.write_text(deck(stem, work, header, netlist))
     for old in folder.glob(f"{stem}_point*_band*.txt"):
         old.unlink()
-
-    # Keep ngspice's messages apart, since they land inside printed lines
-    with log_path.open("w") as log, messages_path.open("w") as messages:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=messages, stdin=subprocess.DEVNULL)
-    text = log_path.read_text(errors="replace")
-    lines = text.splitlines() + messages_path.read_text(errors="replace").splitlines()
-    failed = [line.strip() for line in lines if FAILED.search(line)]
-    if done.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed in {stem}: {reason}; see {log_path}")
+    text = run(folder, stem, deck(stem, work, header, netlist))
 
     # Read the operating-point lines
     values = {}
@@ -268,16 +259,28 @@ def report(kind, capacitor, load, found, bias):
     return least
 
 
-def main():
+# Read the command line
+def options(arguments):
+    """Return the parsed options, exiting with status 2 on a missing or unknown form"""
+    # Refuse shortened option names, so that a garbled option never passes
+    parser = argparse.ArgumentParser(prog="ldo_loop.py", description="LDO half loop gain over C_L and load",
+                                     allow_abbrev=False)
+    parser.add_argument("--form", required=True, choices=sorted(FORMS),
+                        help="grid of the search, short in CI and full in make characterise")
+    return parser.parse_args(arguments)
+
+
+def main(arguments):
+    form = options(arguments).form
     environment = os.environ
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if name not in environment:
             raise BenchError(f"{name} is not set: signoff runs this bench")
     folder = Path(environment["SIGNOFF_DIR"])
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    search = Search(axes(environment))
+    search = Search(axes(environment, form))
     capacitors, loads = (len(axis.values) for axis in search.axes)
-    print(f"ldo_loop: VIN {environment['SIGNOFF_VIN']} V, grid of {capacitors} C_L by {loads} loads "
+    print(f"ldo_loop: VIN {environment['SIGNOFF_VIN']} V, {form} grid of {capacitors} C_L by {loads} loads "
           f"at corner {environment.get('SIGNOFF_CORNER', 'unnamed')}", flush=True)
 
     # Run the grid, then each step of the walks
@@ -306,7 +309,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, LoopError, SearchError) as error:
         print(f"ldo_loop failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -22,6 +22,14 @@ LDO half load step
 .param t_fall = {t_rise + 100n + hold}
 .param t_stop = {t_fall + 100n + hold}
 
+* Take the largest time step by C_L
+* 2 ns puts 50 points along each 100 ns ramp at 100 pF, where steps of 3 to
+* 20 ns moved dv_mv by up to 3.5 mV. At 300 nF a 20 ns step moved dv_mv by
+* 0.002 mV or less and cut the run's points tenfold. .csparam hands the
+* step to the control section.
+.param max_step = {cl < 1n ? 2n : 20n}
+.csparam max_step = {max_step}
+
 * Supply, reference and biases
 Vvin vin 0 {vin}
 Vref vref 0 0.9
@@ -55,10 +63,10 @@ let t_rise = load_points[2]
 let t_fall = load_points[6]
 let t_stop = load_points[10]
 
-* Run with 50 steps or more along each 100 ns ramp
+* Run with the largest step of C_L
 * A largest step of 1 ns moves dv_mv by 0.2 mV or less.
 save vout pg
-tran 0.1n $&t_stop 0 2n
+tran 0.1n $&t_stop 0 $&max_step
 
 * Mark each edge's window and the last point before it
 * meas prints its own results, which signoff would read as figures. Each

@@ -4,8 +4,8 @@ Design review
 The Shunt-LDO regulator holds VIN on the line Vin = Vofs + Reff * Iin with its
 shunt loop and regulates VOUT at 1.2 V with its LDO loop, as section "The
 regulator" of "Shunt-LDO and the denim-slope sizing tool" describes. "Design
-review of the Shunt-LDO plan" lists faults in that plan in four rounds,
-keyed DR1 to DR28, and the architecture now carries the fix for each. The
+review of the Shunt-LDO plan" lists faults in that plan in five rounds,
+keyed DR1 to DR33, and the architecture now carries the fix for each. The
 tables below give you, for each key, the failing case with its numbers, the
 fix, the test or run that covers it, and how far that coverage exists in this
 repository. The last table holds the cases of "Cases from a second review of
@@ -14,13 +14,14 @@ the plan".
 This repository holds the project skeleton, the error amplifier A1 (cell
 error_amp) and the PG driver (cell pg_driver). Each is an xschem schematic
 with a Magic layout that its generator in layout/ builds. A1's benches
-measure DC gain, crossover and phase margin driving 5.3 pF in unity
-feedback, input-referred noise from 100 Hz to 100 kHz, input offset over 40
-fixed-seed mismatch samples, the PG low level at ss, -40 C, VIN = 1.36 V,
-and supply current. Three benches close A1 and the
-driver around the pass device, the divider, the slow-rolloff network and a
+measure input-referred noise from 100 Hz to 100 kHz, input offset over 40
+fixed-seed mismatch samples and supply current, and with the driver its
+transconductance into GATE, its current there, the lag to PG at 30 MHz
+and PG's low level at VIN 1.352 V. Four benches close A1 and the driver
+around the pass device, the divider, the slow-rolloff network and a
 minimum pass current with VIN held by a source (the LDO half), and measure
-its loop gain, load regulation and load step. ``signoff run
+its loop gain, load regulation with the driver's currents, load step and
+settling. ``signoff run
 signoff/shuntldo.toml`` judges them all after extraction at tt, ss_cold and
 ff_hot.
 CI (.ci/run) prints its run time and core count.
@@ -115,10 +116,12 @@ tool" describe them.
        pole near 60 MHz. The quiescent budget becomes 0.8 mA.
      - loadstep at 100 pF at ss_cold and ff_hot, Iin 12 mA, with the loopgain
        crossover at the same points
-     - A1's own row, crossover driving 5.3 pF, exists now. A1 drives PG with
-       a transconductance of 1.3 to 2.1 mS and no separate buffer (the
-       error amplifier's guide says why). loadstep and loopgain come with the
-       regulator benches.
+     - In part. A1 drives the PG driver's GATE, and row ea_gate_gm holds
+       its transconductance there to DR7's 1.3 to 3.8 mS: 1.27 to 1.77 mS
+       at the CI corners, missed at ff_hot (DR30). Row ldo_half_crossover
+       holds the LDO half's crossover at 100 pF and 1 mA to 30 MHz and
+       misses with 7.3 to 18.9 MHz (DR14). loadstep and loopgain come with
+       the regulator benches.
    * - DR8
      - major
      - At ss, -40 C, Iin 10 mA, 8 mA load, trim one step low, VIN is
@@ -127,10 +130,11 @@ tool" describe them.
      - Size MP at the lowest VIN the budgets allow with PG at 100 mV or more.
        That is about 7.5 mm at L = 0.5 um, gate about 5.3 pF.
      - loadreg at ss_cold, Iin 10 mA, trim one step low, printing PG
-     - A1's own row, the PG low level at ss, -40 C, VIN = 1.36 V, exists now
-       and is met. A1 keeps 41 dB only with PG near 0.5 V at VIN = 1.4 V, so
-       the sizing engine must weigh MP's width against A1's gain. loadreg
-       comes with the regulator benches.
+     - In part. Row ea_driver_pg_low holds the PG driver's low level with
+       A1 at ss, -40 C, VIN 1.352 V to 100 mV and gives 16.6 mV after
+       extraction. The LDO half's ldo_loadreg holds 8 mA there with PG at
+       0.089 V and 7.66 mV of load regulation. loadreg with the trim one
+       step low comes with the regulator benches.
    * - DR9
      - major
      - Iin 20 mA, ss, -40 C, C_L 300 nF, C_in 1 nF, no load. A2 saturates
@@ -185,20 +189,24 @@ replace the LDO parts of DR7 and DR8.
      - ss, -40 C, Iin 10 mA, loads 0 to 8 mA on the trimmed line put VIN at
        1.352 V and PG at 0.094 V for 8 mA, where A1's pull-down is in
        triode. VOUT moves 29.5 mV against the 10 mV row.
-     - A1 keeps its gain from PG of about 0.08 V to within 0.4 V of VIN, or
-       MP is wide enough that PG stays where A1 has gain. The engine
-       integrates 1/A1 along PG's path at the trimmed ss_cold line.
+     - A1 keeps its gain over PG's whole path. The LDO half does it with
+       the PG driver, which takes PG's swing off A1's output, so load
+       regulation is 4/3 of the change of A1's current into GATE over its
+       transconductance there. The engine evaluates that sum at the trimmed
+       ss_cold line.
      - LDO half at ss_cold, VIN 1.352 V, loads 0 to 8 mA, printing PG, and
        loadreg at the same point
      - Confirmed by ldo_loadreg of the first LDO half: 28.3 mV after
        extraction at ss_cold, 1.352 V, PG 0.094 V at 8 mA. Fixed on the LDO
        half by the PG driver (cell pg_driver) and the minimum pass current:
-       ldo_loadreg (row ldo_half_load_regulation) gives 4.57 mV at ss_cold,
-       1.352 V after extraction with PG at 0.088 V, and at most 3.72 mV at
-       the other CI corners. The engine's integral of 1/A1 comes with the
-       sizing engine, and the regulator's loadreg with the regulator
-       benches. The guide "LDO loop study", section "PG driver", has the
-       figures.
+       ldo_loadreg (row ldo_half_load_regulation) gives 7.66 mV at ss_cold,
+       1.352 V after extraction with PG at 0.089 V, and at most 4.25 mV at
+       the other CI corners, with the driver's bias of DR29. A1's current
+       into GATE rises by 10.2 uA there, and 4/3 of it over ea_gate_gm's
+       1.774 mS is 7.67 mV, which tests/test_ldo_half.py holds on the
+       schematic. The engine's sum comes with the sizing engine, and the
+       regulator's loadreg with the regulator benches. The guide "LDO loop
+       study", section "What sets load regulation", has the figures.
    * - DR13
      - critical
      - With PG as A1's high-impedance node the loop has two low poles, and
@@ -211,9 +219,10 @@ replace the LDO parts of DR7 and DR8.
      - Confirmed by ldo_loop of the first LDO half: 27.2 degrees at worst
        after extraction, at 100 pF and no load. With the PG driver, 200 uA
        through MP at no load, Rs of 0.5 kOhm and Cs of 5.5 pF, ldo_loop (row
-       ldo_half_pm) gives 47.2 degrees at worst after extraction (ff_hot,
-       300 nF, 7.40 mA) and 51.7 degrees at 100 pF and no load. The guide
-       "LDO loop study", section "PG driver", has the figures.
+       ldo_half_pm) gives 48.6 degrees at worst after extraction (ff_hot,
+       1.835 V, 100 pF, no load) and 49.0 degrees in the notch at 300 nF
+       and 8.07 mA, with the driver's bias of DR29. The guide "LDO loop
+       study", section "PG driver", has the figures.
    * - DR14
      - critical
      - ff, 125 C, C_L 100 pF, Iin 12 mA, 1 to 10 mA in 100 ns. Designs with
@@ -221,10 +230,15 @@ replace the LDO parts of DR7 and DR8.
      - Crossover of 30 MHz or more at 1 mA of load with 45 degrees there.
        A1's gm into PG holds at ff_hot.
      - loadstep at ff_hot, 100 pF, Iin 12 mA, at C_in of 1 nF and 1 uF
-     - ldo_loop and ldo_step of the LDO half (row ldo_half_load_step)
-       confirm it at ff_hot: 19.0 and 21.0 MHz at 1 mA and 100 pF. The step
-       misses by 288 to 303 mV at every corner. Pending. The regulator's
-       loadstep comes with the regulator benches.
+     - Confirmed. The first LDO half crossed at 19.0 and 21.0 MHz at ff_hot,
+       1 mA and 100 pF. With the PG driver, row ldo_half_crossover reads
+       the highest crossing there: 7.34 to 18.9 MHz at the CI corners after
+       extraction, since the driver passes PG a third of A1's
+       transconductance, and row ea_gate_gm misses at ff_hot with 1.27 mS.
+       ldo_step (row ldo_half_load_step) misses by 489 to 531 mV at every
+       100 pF point. All three are pending, and the transient path must
+       carry the step (DR17). The regulator's loadstep comes with the
+       regulator benches.
    * - DR15
      - major
      - At 100 pF the FB pole 1/((Cs + C_A1) Rx) falls within a factor of two
@@ -265,10 +279,12 @@ replace the LDO parts of DR7 and DR8.
        corners, with the transient path in place
      - In part. The minimum current, 200 uA sunk from VOUT by a 5 V
        mirror, and the PG driver are in place and settle: ldo_loop holds
-       47.2 degrees at worst after extraction at the CI corners, and ldo_step
-       at 300 nF gives 39.3 mV at worst with VOUT's span over each hold's
-       last quarter at most 85.5 uV. The 100 pF step droops 520 to 532 mV
-       (row ldo_half_load_step, pending) until the transient path comes.
+       48.6 degrees at worst after extraction at the CI corners, ldo_step
+       at 300 nF gives 39.4 mV at worst with VOUT's span over each hold's
+       last quarter at most 53.3 uV, and ldo_settle enters 1 mV within
+       138 us at the least-margin points (DR32). The 100 pF step droops
+       521 to 531 mV (row ldo_half_load_step, pending) until the transient
+       path comes.
    * - DR18
      - critical
      - Edge detectors that met the 100 pF step left about 125 uA on PG at
@@ -307,11 +323,12 @@ replace the LDO parts of DR7 and DR8.
      - Does not arise with the chosen driver, which holds no replica of MP
        and puts no static pull-down on PG besides MN, whose DC current is
        MPULLUP's at every load. ``signoff sim signoff/shuntldo.toml
-       ldo_loadreg --schematic --corner ss_cold,ff_hot --samples 40`` at
-       VIN 1.352 V gave VOUT at no load from 1.1904 to 1.2088 V at ss_cold
-       and 1.2025 to 1.2206 V at ff_hot, the driver's supply current from
-       13.1 to 14.2 uA and 25.3 to 28.0 uA, and load regulation of at most
-       5.11 mV. The rule binds the transient path when it comes.
+       ldo_loadreg --schematic --corner ss_cold,ff_hot --samples 40 --at
+       vin=1.352``, the run of 2026-12-22 with the driver's bias of DR29,
+       gave VOUT at no load from 1.1863 to 1.2047 V at ss_cold and 1.2027
+       to 1.2207 V at ff_hot, the driver's supply current from 22.4 to
+       26.7 uA and 25.8 to 29.0 uA, and load regulation of at most
+       8.97 mV. The rule binds the transient path when it comes.
    * - DR21
      - major
      - Iin 17 mA, 15 mA of load. A1, the minimum sink, MC and the driver
@@ -322,7 +339,7 @@ replace the LDO parts of DR7 and DR8.
      - quiescent and loadreg at Iin 17 mA, 15 mA of load, ss_cold and
        ff_hot, printing I(MN)
      - In part. The chosen driver follows no pass current, and ldo_loadreg
-       prints the LDO half's own current, 568 to 589 uA at 15 mA of load
+       prints the LDO half's own current, 569 to 589 uA at 15 mA of load
        after extraction at the CI corners, A1, the driver, the 200 uA
        minimum current, the divider and MC at Ipass/150 together. The guide
        "LDO loop study", section "PG driver", gives the budget as a function
@@ -458,6 +475,103 @@ half's loop bench added DR28.
        at tt and ff_hot read 0.04 and 0.07 degree above the search. Row
        ldo_half_pm stays pending. The guide "LDO loop study" has the
        figures.
+
+The fifth round, "Round 5: the LDO half as built with the PG driver", read
+the landed LDO half with a second-method check on its extracted netlists
+and gives no severities. Its figures below come from ``signoff run
+signoff/shuntldo.toml`` on the extracted netlists of both cells at tt,
+ss_cold and ff_hot, for the commit that sizes the driver's bias for the low
+end of the line, unless a row names another run.
+
+.. list-table:: Faults of the LDO half as built and their coverage
+   :header-rows: 1
+   :widths: 5 30 27 18 22
+
+   * - Key
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - DR29
+     - ss_cold, VIN 1.352 V. MBIASM's drain sits near 54 mV under MPDIODE's
+       VSG of 1.30 V, so MPULLUP gives 3.8 of its 7.5 uA and MPGATE 7.2 of
+       its 15 uA.
+     - A bias that holds every driver current within 20% of its design at
+       every corner and both ends of the line, printed by ldo_loadreg.
+     - ldo_loadreg prints every driver device's current, and row
+       ldo_half_driver_bias holds each within 20%. tests/test_devices.py
+       holds the printed currents to the devices' own by name, and
+       tests/test_ldo_half.py to hand sums at tt, 1.835 V and ss_cold,
+       1.352 V.
+     - Fixed. The PMOS mirrors are 10 um fingers at L = 1 um and the NMOS
+       pair four 5/2 um fingers. Every current is within 17.0% at the CI
+       corners, the worst MPGATE at ss_cold, 1.352 V (12.45 of 15 uA), and
+       MBIASM keeps 145 mV against its VDSAT of 74 mV there. Load
+       regulation is 7.66 mV at that point, since A1 now supplies MN's
+       full gate drive. The guide "LDO loop study", sections "The driver's
+       bias" and "What sets load regulation", has the variants, the longer
+       MN among them, and the figures.
+   * - DR30
+     - A1's rows ea_gain, ea_gain_low_vin, ea_gain_at_pass_level,
+       ea_crossover, ea_pm and ea_pg_low hold A1 driving PG into 5.3 pF at
+       VIN - 1.0 V. A1 drives GATE, a diode of about 2.4 kOhm at 0.57 to
+       0.95 V, and its MCASP sits in triode at 1.352 V.
+     - Rows for A1 and the driver as built at VIN 1.352 V. The old rows
+       stay printed until each restated row replaces it, and no limit is
+       eased.
+     - Bench ea_driver with rows ea_gate_gm (1.3 to 3.8 mS, DR7's drive),
+       ea_driver_lag (30 degrees at 30 MHz, ea_pm's bound), ea_gate_source
+       (20 uA) and ea_gate_sink (15 uA) for the 100 pF step,
+       ea_driver_pg_low (100 mV at ss_cold, ea_pg_low's bound), and rows
+       ea_mcasp_saturation and ldo_half_crossover (30 MHz at 100 pF and
+       1 mA) of the project's own. tests/test_ea_driver.py checks each
+       figure of ea_driver against a sweep or a second AC reading.
+     - The six old rows are removed, each replaced by a row of the same
+       bound. ea_gain, ea_gain_low_vin and ea_gain_at_pass_level served
+       load regulation, which ldo_half_load_regulation holds directly,
+       ea_crossover by ea_gate_gm, ea_pm by ea_driver_lag and ea_pg_low by
+       ea_driver_pg_low. Met are
+       ea_driver_lag (28.43 degrees at ff_hot), ea_gate_source and
+       ea_gate_sink (181.8 and 164.8 uA at least) and ea_driver_pg_low
+       (16.6 mV). Pending are ea_gate_gm (1.27 mS at ff_hot),
+       ea_mcasp_saturation (-235.5 mV at tt, with three attempts) and
+       ldo_half_crossover (7.34 to 18.9 MHz).
+   * - DR31
+     - ldo_step at tt, 1.835 V, 100 pF. PG rises on load release with
+       MPULLUP's current alone, about 2.1 V/us at tt, and VOUT goes +470 mV.
+     - The transient path adds pull-up on PG as well as pull-down.
+     - ldo_step at 100 pF with the transient path in place
+     - Open. ldo_step gives 489 to 530 mV on the falling edge at 1.835 V
+       and 100 pF. The pending reason of ldo_half_load_step and the guide
+       "LDO loop study", section "What is missed", carry the rule for the
+       transient path.
+   * - DR32
+     - ff_hot, 1.835 V, 300 nF, 7.4 mA, the least margin with the first
+       bias. A closed-loop pole pair of Q about 20 at 0.16 MHz decays with
+       about 40 us, against ldo_step's hold of 400 us.
+     - A settling row of the project's own, by a constant-load transient
+       at the least-margin points.
+     - Bench ldo_settle, a step from 1 mA to the point's load and VOUT's
+       last exit from 1 mV about its final value. Row ldo_half_settling
+       holds it to 300 us at 300 nF, 7.4 and 8.07 mA, 1.835 V, and row
+       ldo_half_settling_fast to 3 us at 100 pF and no load.
+       tests/test_ldo_settle.py reads the same time from VOUT written to a
+       file.
+     - Met. The ringing is there: at ff_hot, 8.07 mA it has a period of
+       6.1 us and decays with 37 us, Q about 19. From the step's 30 mV
+       peak it enters 1 mV in 125.1 to 137.8 us at the CI corners, 37 us
+       times ln 30, and at 100 pF in 0.32 to 0.59 us.
+   * - DR33
+     - ldo_step's 2 ns largest step costs 177 s a 300 nF point, and at
+       100 pF any coarser step moves the figure by 2 to 10 mV.
+     - 20 ns at 300 nF and 2 ns at 100 pF, with a test against the 2 ns
+       run, and CI within 45 minutes on two cores.
+     - test_step_against_fine_step in tests/test_ldo_half.py at tt,
+       1.428 V, both C_L, each edge within 0.1 mV of the 2 ns run.
+     - Fixed. A 300 nF point at tt, 1.428 V took 9.0 s against 70.8 s,
+       and its figure moved by at most 0.0018 mV. At 100 pF, coarser
+       steps moved the figure by up to 3.5 mV, so 2 ns stays. The README
+       gives CI's time on two cores.
 
 "Cases from a second review of the plan" found three more cases by reading
 the plan. Each held for the plan, and the architecture's section

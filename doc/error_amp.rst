@@ -2,10 +2,11 @@ Error amplifier A1
 ==================
 
 The cell ``error_amp`` is the error amplifier A1 of the Shunt-LDO. It compares
-FB with VREF and drives PG, the gate of the pass device MP, a 5.3 pF load.
-It is a single-stage current-mirror amplifier whose output stage is the PG
-driver, with 1.8 V devices in the input pair and mirrors and a 5 V cascode
-where PG can reach VIN.
+FB with VREF. It was drawn to drive PG, the gate of the pass device MP, a
+5.3 pF load. In the LDO half it drives GATE, the diode MDIODE of the PG
+driver (cell ``pg_driver``), with its inputs swapped, and the driver drives
+PG. It is a single-stage current-mirror amplifier with 1.8 V devices in the
+input pair and mirrors and a 5 V cascode where its output can reach VIN.
 
 Ports
 -----
@@ -19,7 +20,7 @@ Ports
      - Use
    * - VIN
      - supply
-     - 1.36 V to 2.1 V
+     - 1.352 V to 2.1 V
      - the regulator's input node
    * - VSS
      - ground
@@ -35,15 +36,16 @@ Ports
      - non-inverting input with respect to PG
    * - PG
      - output
-     - about 0.05 V to VIN
-     - gate of the pass device
+     - about 0.05 V to VIN alone, 0.57 to 0.95 V on GATE
+     - GATE of the PG driver in the LDO half, the pass device's gate in A1's own benches
    * - IBIAS
      - bias input
      - 5 uA into the pin
      - sunk by the diode MBIAS
 
 FB sits on the non-inverting side because MP inverts: a rise of VOUT raises
-FB, which raises PG and turns MP down.
+FB, which raises PG and turns MP down. The PG driver inverts once more, so
+the LDO half joins the divider to VREF and the reference to FB.
 
 Bias
 ----
@@ -91,8 +93,14 @@ reaches both rails. PG is A1's dominant pole and its only high-impedance
 node, and the mirrors are A1's higher poles. There is no separate
 low-impedance buffer. A follower cannot take PG both to 0.1 V at ss, -40 C
 (DR8) and to within 0.4 V of VIN at ff, 125 C, where the pass device still
-conducts 60 uA with its gate 0.5 V below VIN (probe below). Whether the LDO
-loop needs a low-impedance PG is for the regulator's loopgain bench.
+conducts 60 uA with its gate 0.5 V below VIN (probe below).
+
+The LDO loop study found that the LDO half needs the PG driver: with PG as
+A1's output, A1's pull-down leaves saturation where PG must fall to 0.09 V
+(DR12). In the LDO half A1's output sits at GATE, one VGS of MDIODE above
+VSS, a diode of about 2.4 kOhm, and its transconductance goes into that
+diode almost whole. Section "A1 with the PG driver" gives the rows of that
+load.
 
 Building it
 -----------
@@ -125,11 +133,13 @@ and the whole judgement with ``make signoff``.
 Benches and rows
 ----------------
 
-Each bench feeds IBIAS with 5 uA and loads PG with 5.3 pF. In the loop
-benches FB is held at 0.9 V and PG is fed back to VREF through a DC level
-shift and a 1 GH inductor, with the AC drive at VREF through 1 F. The loop
-bench holds PG at its parameter pg_level, which is VIN - 1.0 V unless you
-set it with ``--at pg_level=...``. The rows never set it.
+Each bench of A1 alone feeds IBIAS with 5 uA and loads PG with 5.3 pF. In
+the loop benches FB is held at 0.9 V and PG is fed back to VREF through a
+DC level shift and a 1 GH inductor, with the AC drive at VREF through 1 F.
+The loop bench holds PG at its parameter pg_level, which is VIN - 1.0 V
+unless you set it with ``--at pg_level=...``.
+
+These rows hold A1 alone:
 
 .. list-table::
    :header-rows: 1
@@ -137,18 +147,6 @@ set it with ``--at pg_level=...``. The rows never set it.
    * - Row
      - Limit
      - Reason
-   * - ea_gain
-     - at least 41 dB at VIN 1.8 V
-     - PG moves about 0.6 V over the load range, and load regulation allows 10 mV: 0.6 V / (A x 3/4) within 7.5 mV, 75% of the limit
-   * - ea_gain_low_vin
-     - at least 41 dB at VIN 1.4 V
-     - the same bound, in a row of its own so that its listed misses leave ea_gain binding
-   * - ea_crossover
-     - 39 to 114 MHz
-     - 1.3 to 3.8 mS into 5.3 pF (DR7)
-   * - ea_pm
-     - at least 60 deg
-     - keeps A1's own poles above the LDO crossover of 30 MHz
    * - ea_noise
      - at most 112 uVrms
      - 150 uVrms at the output divided by the noise gain of 4/3; the sizing target is 84 uVrms
@@ -158,23 +156,308 @@ set it with ``--at pg_level=...``. The rows never set it.
    * - ea_offset_max
      - at most 11.25 mV
      - every sample within three times the sigma budget
-   * - ea_pg_low
-     - at most 100 mV
-     - MP is sized for PG at 100 mV at ss, -40 C and VIN = 1.36 V (DR8), so the row holds at ss_cold
    * - ea_current
      - at most 250 uA
      - A1's share of the 0.8 mA quiescent budget
-   * - ea_gain_at_pass_level (stretch)
-     - at least 41 dB
-     - ea_gain with PG where a replica of MP carries 8 mA
+
+Rows ea_gain, ea_gain_low_vin, ea_gain_at_pass_level, ea_crossover, ea_pm
+and ea_pg_low held A1 alone driving PG into 5.3 pF. That load is not the
+one that A1 has in the LDO half, so the rows of section "A1 with the PG
+driver" replace them with the same bounds (DR30). Benches error_amp_loop,
+error_amp_loop_pass and error_amp_pglow stay for this guide and its tests,
+and no row reads them.
+
+The loop benches error_amp_loop and error_amp_loop_pass are commands.
+``benches/error_amp_loop.py`` takes the bench's circuit file,
+``benches/error_amp_loop.spice`` or ``benches/error_amp_loop_pass.spice``,
+includes it after the corner's header and the netlist, and reads the loop
+gain T = -v(PG)/v(VREF). It sweeps 100 points a decade from 1 Hz to 1 GHz
+and hands the points to the crossing finder of the LDO half (the LDO loop
+study, section "The crossing finder"). The finder adds AC points round by
+round, one ngspice run a round, until it has placed every unity-gain
+crossing and every crossing of the negative real axis left of -1 to
+1e-4 of its frequency. The circuits are as they were. Where you set
+``--at pg_level=...``, the command repeats the header's parameters after
+the circuit, so that your level replaces VIN - 1.0 V.
+
+Each run prints each figure once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - pg_v
+     - PG's level at the operating point, in V
+   * - gain_db
+     - ``|T|`` at 1 Hz, in dB
+   * - pm_deg
+     - the least phase margin over every unity-gain crossing, with the phase
+       taken on through each crossing of the negative real axis left of -1
+   * - crossover_mhz
+     - the highest unity-gain crossing, in MHz
+
+A failed ngspice run, a missing or garbled AC file, a loop that never
+crosses unity or is still above it at 1 GHz, and a crossing that the
+finder cannot place each make the command exit non-zero. signoff then
+voids the run and its rows fail, gain_db included. A loop whose gain at
+1 Hz is below unity therefore gives no gain_db at all.
+
+Before, each bench read its margin with meas on one crossing, the first
+point where the loop gain passed 0 dB on a sweep of 50 points a decade,
+with 180 degrees plus the phase that cph unwraps along the sweep. That
+reading misses every later crossing, such as one where a resonance lifts
+the gain back above unity beyond -180 degrees, and it follows the phase
+the wrong way where it turns more than 180 degrees between two points.
+``tests/cases/error_amp_loop_meas.spice`` keeps that reading, and
+``tests/test_error_amp_loop.py`` holds the bench to it at tt, VIN 1.8 V.
+On a made-up loop with a resonance at 200 MHz above its first crossing,
+the first-crossing reading gives 64.1 degrees and the bench -139.7
+degrees, in the run of ``build/venv/bin/python3 -m pytest -q
+tests/test_error_amp_loop.py`` of 2026-12-22. error_amp_loop_pass printed crossover_hz and crossover_phase
+from its meas lines before. It now prints crossover_mhz instead, and
+error_amp_loop prints pg_v as well.
+
+On A1 the finder finds one crossing at every point, and the two readings
+agree within 0.005 degrees and 0.02%, as the table shows. The figures come from
+``signoff sim signoff/shuntldo.toml error_amp_loop --schematic --corner
+tt,ss_cold,ff_hot -j 2`` and the same command for error_amp_loop_pass,
+the runs of 2026-12-22 on the schematic, first with the benches' meas
+decks and then with the command, both on A1's sizes of the commit that
+sets the mirror ratio to 4. gain_db is the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - VIN (V)
+     - pm_deg before (deg)
+     - pm_deg now (deg)
+     - crossover before (MHz)
+     - crossover now (MHz)
+     - gain_db (dB)
+   * - error_amp_loop
+     - tt
+     - 1.4
+     - 66.779
+     - 66.784
+     - 53.337
+     - 53.326
+     - 41.931
+   * - error_amp_loop
+     - tt
+     - 1.8
+     - 66.473
+     - 66.476
+     - 58.010
+     - 58.002
+     - 51.044
+   * - error_amp_loop
+     - ss_cold
+     - 1.4
+     - 67.927
+     - 67.930
+     - 59.720
+     - 59.711
+     - 51.468
+   * - error_amp_loop
+     - ss_cold
+     - 1.8
+     - 66.990
+     - 66.993
+     - 66.811
+     - 66.799
+     - 51.905
+   * - error_amp_loop
+     - ff_hot
+     - 1.4
+     - 70.840
+     - 70.844
+     - 39.332
+     - 39.324
+     - 35.077
+   * - error_amp_loop
+     - ff_hot
+     - 1.8
+     - 69.386
+     - 69.391
+     - 42.894
+     - 42.885
+     - 45.300
+   * - error_amp_loop_pass
+     - tt
+     - 1.4
+     - 67.403
+     - 67.405
+     - 52.757
+     - 52.752
+     - 37.083
+   * - error_amp_loop_pass
+     - tt
+     - 1.8
+     - 66.424
+     - 66.426
+     - 57.872
+     - 57.866
+     - 49.363
+   * - error_amp_loop_pass
+     - ss_cold
+     - 1.4
+     - 73.393
+     - 73.396
+     - 54.258
+     - 54.247
+     - 23.710
+   * - error_amp_loop_pass
+     - ss_cold
+     - 1.8
+     - 67.068
+     - 67.070
+     - 66.450
+     - 66.443
+     - 47.374
+   * - error_amp_loop_pass
+     - ff_hot
+     - 1.4
+     - 69.956
+     - 69.956
+     - 39.738
+     - 39.737
+     - 40.874
+   * - error_amp_loop_pass
+     - ff_hot
+     - 1.8
+     - 69.127
+     - 69.132
+     - 42.906
+     - 42.896
+     - 46.205
+
+A1 with the PG driver
+---------------------
+
+Bench ea_driver (benches/ea_driver.spice) places three copies of A1 at VIN
+1.352 V, the low end of the trimmed line, each with its inputs swapped as
+in the LDO half. The first drives the PG driver with PG held at 0.3 V, and
+an AC source on its divider side gives the transconductance into GATE at
+1 kHz, the transconductance into PG and that path's phase lag at 30 MHz,
+the LDO crossover that the architecture sets for 100 pF. The second has
+its output held at the first one's GATE level and gives the current that A1
+sources and sinks there with its divider side 0.4 V low and high. The
+third drives its own driver open loop into 5.3 pF with the divider side
+50 mV low and gives PG's low level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason
+   * - ea_gate_gm
+     - 1.3 to 3.8 mS
+     - DR7's drive, which ea_crossover held as 39 to 114 MHz into 5.3 pF
+   * - ea_driver_lag
+     - at most 30 deg
+     - ea_pm's 60 degrees in unity feedback left A1 30 degrees of lag at the crossover
+   * - ea_gate_source
+     - at least 20 uA
+     - the 100 pF step needs about 1 pC into MP's gate in 100 ns, 10 uA in MN beyond MPULLUP, so 20 uA into MDIODE beyond MPGATE
+   * - ea_gate_sink
+     - at least 15 uA
+     - PG rises with all of MPULLUP only when A1 takes all of MPGATE's current from MDIODE
+   * - ea_driver_pg_low
+     - at most 100 mV, at ss_cold
+     - MP is sized for PG at 100 mV at ss, -40 C and the lowest VIN (DR8)
+   * - ea_mcasp_saturation
+     - at least 0 mV
+     - MCASP must stay in saturation where the LDO half puts A1's output (bench ldo_loadreg)
+
+tests/test_ea_driver.py checks ea_driver on the schematic: the source and
+sink currents against the largest of a sweep of the divider side from 0.3
+to 1.5 V, the transconductance into GATE against A1's transconductance
+with its output held, taken by a DC difference of 20 mV, and the lag
+against two single AC points.
+
+These figures come from ``signoff run signoff/shuntldo.toml`` on the
+extracted netlists, the run of 2026-12-22 for the commit that sizes the
+driver's bias, and the rows of the other four corners from ``signoff run
+signoff/shuntldo_full.toml`` of the same day. Each is at VIN 1.352 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ea_gate_gm (mS)
+     - ea_driver_lag (deg)
+     - ea_gate_source (uA)
+     - ea_gate_sink (uA)
+     - ea_mcasp_saturation (mV)
+   * - tt
+     - 1.681
+     - 25.03
+     - 200.9
+     - 185.1
+     - -235.5
+   * - ss_cold
+     - 1.774
+     - 21.23
+     - 181.8
+     - 173.4
+     - -215.8
+   * - ff_hot
+     - **1.266**
+     - 28.43
+     - 188.1
+     - 164.8
+     - -61.7
+   * - tt_cold
+     - 1.925
+     - 21.47
+     - 196.9
+     - 189.2
+     - -238.8
+   * - tt_hot
+     - 1.327
+     - 28.96
+     - 195.9
+     - 170.5
+     - -161.3
+   * - ss_hot
+     - 1.287
+     - 29.31
+     - 191.2
+     - 164.9
+     - -203.7
+   * - ff_cold
+     - 2.028
+     - 21.66
+     - 207.6
+     - 198.9
+     - **-248.3**
+
+ea_driver_pg_low gives 16.6 mV at ss_cold. The driver passes PG 0.47 to
+0.69 mS of these, a third, as the LDO loop study describes.
+
+ea_gate_gm misses at ff_hot, as ea_crossover's 39 MHz stood close to its
+bound there before. The input pair's gm falls with mobility at 125 C on
+the fixed 5 uA bias, and the constant-gm reference must hold it (section
+Bias). ea_mcasp_saturation misses at every corner. GATE sits at 0.57 to
+0.95 V, so MPULLUP and MCASP share only VIN less that, 0.42 V at ss_cold,
+where they need about 0.52 V at their VDSAT, and the two lvt diodes that
+set casp need more than VIN, so casp falls to a few mV. A single diode
+for casp put MCASP in saturation in three attempts on the schematic but
+took MPULLUP out of it, and load regulation rose to 38 mV or more.
+signoff/pending gives the attempts. The output stage must be redrawn for
+the GATE level, with less VDSAT in its pull-up branch.
 
 Results
 -------
 
-These figures come from ``make signoff`` on the extracted netlist (Magic's
-extraction with wiring capacitance), the run of 2026-12-21 for the commit that
-brought this guide, on this machine with 8 cores. The offset rows ran 40
-fixed-seed mismatch samples at tt.
+These figures of A1 alone come from ``make signoff`` on the extracted
+netlist (Magic's extraction with wiring capacitance), the run of 2026-12-22
+for the commit that sizes the driver's bias, on this machine with 8 cores.
+The offset rows ran 40 fixed-seed mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -184,21 +467,6 @@ fixed-seed mismatch samples at tt.
      - ss_cold, VIN 1.4 / 1.8
      - ff_hot, VIN 1.4 / 1.8
      - State
-   * - ea_gain_low_vin / ea_gain (dB)
-     - 42.0 / 51.1
-     - 51.8 / 51.9
-     - 34.9 / 45.2
-     - ea_gain_low_vin missed at ff_hot, ea_gain met
-   * - ea_crossover (MHz)
-     - 52.4 / 56.9
-     - 57.9 / 64.3
-     - 39.1 / 42.6
-     - met
-   * - ea_pm (deg)
-     - 61.6 / 60.9
-     - 63.1 / 62.0
-     - 65.7 / 63.9
-     - met
    * - ea_noise (uVrms)
      - 36.0 / 36.2
      - 34.8 / 34.9
@@ -210,21 +478,14 @@ fixed-seed mismatch samples at tt.
      - 213 / 218
      - met
 
-.. list-table::
-   :header-rows: 1
+ea_offset_sigma gives 3.19 mV at tt, VIN 1.8 V, and ea_offset_max 9.05 mV,
+the worst of 40 samples. Both are met.
 
-   * - Row
-     - Figure
-     - State
-   * - ea_offset_sigma
-     - 3.19 mV at tt, VIN 1.8
-     - met
-   * - ea_offset_max
-     - 9.05 mV, worst of 40 samples
-     - met
-   * - ea_pg_low
-     - 53.5 mV at ss_cold, VIN 1.36
-     - met
+The last run of the rows of A1 alone, ``make signoff`` of 2026-12-21 for
+the commit that brought this guide, gave ea_gain 51.1, 51.9 and 45.2 dB at
+VIN 1.8 V, ea_gain_low_vin 42.0, 51.8 and 34.9 dB at 1.4 V, ea_crossover
+39.1 to 64.3 MHz and ea_pm 60.9 to 65.7 degrees at tt, ss_cold and ff_hot,
+and ea_pg_low 53.5 mV at ss_cold, VIN 1.36 V.
 
 The layout spans 76.32 um by 34.85 um (2676 um2 in lvs). drc (KLayout's deck and Magic's full
 rules), lvs (16 devices and 6 ports) and pex pass. The wiring capacitance
@@ -239,9 +500,11 @@ Known limits
 ------------
 
 Gain at low VIN and hot corners
-   At ff_hot with VIN = 1.4 V and PG at 0.4 V, MCASN's gate at VIN leaves
-   its source above PG, so MCASN leaves saturation and the gain falls to
-   34.9 dB. ea_gain_low_vin is therefore listed in signoff/pending. Four
+   This limit belongs to A1 alone driving PG, which the LDO half no longer
+   does. At ff_hot with VIN = 1.4 V and PG at 0.4 V, MCASN's gate at VIN
+   leaves its source above PG, so MCASN leaves saturation and the gain
+   falls to 34.9 dB. ea_gain_low_vin stood in signoff/pending for it until
+   the rows of A1 with the driver replaced it. Four
    changes were simulated on the schematic, the first two with the earlier
    mirror ratio of 5, and none met the row at every corner. MCASN at 5, 8
    and 40 um gave 22.1, 28.5 and 37.1 dB at ff_hot. A gate bias for MCASN
@@ -251,8 +514,7 @@ Gain at low VIN and hot corners
    MPULLDOWN, fed from the stack line) gave 35.5 to 36.1 dB at ff_hot and
    28.4 dB at ss_cold for the same reason. A 5 V pull-down without
    cascode, in an early probe run without the hsa setting and with PG set by
-   the replica of MP, gave 24.8 to 28.5 dB at ss, -40 C. The row stays in
-   signoff/pending with its best figure.
+   the replica of MP, gave 24.8 to 28.5 dB at ss, -40 C.
 
 Gain where the pass device sets PG
    With PG where a replica of MP carries 8 mA (benches/error_amp_loop_pass.spice),
@@ -282,8 +544,9 @@ Gain where the pass device sets PG
         - 40.9 / 46.2
         - 70.0 / 69.1
 
-   The stretch row ea_gain_at_pass_level prints these in every run. The
-   regulator's loadreg bench judges what they cost.
+   The stretch row ea_gain_at_pass_level printed these in every run until
+   the PG driver took PG off A1's output. The LDO half's ldo_loadreg now
+   judges load regulation directly.
 
    The gain at VIN = 1.4 V against PG's level shows the window where A1
    keeps its gain. These come from the loop bench on the schematic,
@@ -465,11 +728,12 @@ covered both ends of VIN.
        ff_hot and 40.4 dB at tt_hot. ea_current at ff_hot, VIN 1.8 V rose
        from 218 to 246 uA. The largest thin-oxide voltage at VIN 2.1 V rose
        to 2.058 V at ss_cold and 1.971 V at tt (the same command).
-     - ea_gain, at ff_hot and VIN 1.8 V in CI. The draw passed because
-       the pending entry for the misses at VIN 1.4 V covered the whole row.
-       The row is now split into ea_gain at VIN 1.8 V and ea_gain_low_vin at
-       1.4 V, so only the second stays listed. thin_oxide_stress will catch
-       it too.
+     - ea_gain caught it at ff_hot and VIN 1.8 V in CI once the row was
+       split from ea_gain_low_vin. Since ea_gain was removed (DR30),
+       ea_driver_lag catches it: 31.27 degrees at ff_hot, VIN 1.352 V
+       against 30, in ``signoff run signoff/shuntldo.toml`` of 2026-12-22
+       on the extracted netlists of a clone with only this change.
+       thin_oxide_stress will catch it too.
 
 The offset comes from threshold mismatch only, and the kit's mismatch
 constant of the lvt PMOS is about three times that of nfet_01v8. A

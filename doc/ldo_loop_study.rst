@@ -4,10 +4,12 @@ LDO loop study
 The LDO half is the error amplifier A1 (cell ``error_amp``) and the PG
 driver (cell ``pg_driver``) closed around the pass device, the divider, the
 slow-rolloff network and a minimum pass current, all kit devices, with VIN
-held by a source. Three benches of the cells measure it: the loop gain by a
-Tian probe at FB, load regulation, and the 1 to 10 mA load step. signoff runs
-them on the extracted netlists at tt, ss_cold and ff_hot, and holds them to
-the specification's limits of pm_ldo, load_regulation and load_step.
+held by a source. Four benches of the cells measure it: the loop gain by a
+Tian probe at FB, load regulation with every current of the driver, the 1
+to 10 mA load step, and settling at a constant load. signoff runs them on
+the extracted netlists at tt, ss_cold and ff_hot, and holds them to the
+specification's limits of pm_ldo, load_regulation and load_step and to
+rows of the project's own.
 
 A1 drives PG through the driver, whose gate node is a diode and whose PG
 node is the loop's one integrating node. With 200 uA sunk from VOUT and the
@@ -15,7 +17,8 @@ network retuned, the LDO half now meets the phase margin and load
 regulation rows at the three corners, and the 300 nF step. The 100 pF step
 misses by about nine times and waits for the transient path. Section "PG
 driver" gives the cause of the first probe's oscillation, every variant
-tried, the chosen driver and its figures. The sections after it describe
+tried, the chosen driver, its bias, what sets load regulation, and its
+figures. The sections after it describe
 the first LDO half, without the driver and the minimum pass current, and
 what its figures said about DR12 to DR16 of "Design review of the
 Shunt-LDO plan".
@@ -284,11 +287,17 @@ guide, "PG driver", gives the ports, devices and layout) holds:
      - nfet_g5v0d10v5, 2 fingers of 10/0.5 um
      - pulls PG down, half of MDIODE
    * - MPULLUP
-     - pfet_g5v0d10v5, 3 fingers of 5/2 um
+     - pfet_g5v0d10v5, 6 fingers of 10/1 um
      - pulls PG up with 7.5 uA
-   * - MPGATE, MPDIODE, MBIASM, MBIASN
-     - pfet_g5v0d10v5 5/2 um and nfet_g5v0d10v5 5/2 um
-     - mirror the 5 uA bias into the two PMOS sources
+   * - MPGATE
+     - pfet_g5v0d10v5, 12 fingers of 10/1 um
+     - feeds MDIODE 15 uA
+   * - MPDIODE
+     - pfet_g5v0d10v5, 4 fingers of 10/1 um
+     - PMOS diode of the bias mirror, 5 uA
+   * - MBIASN, MBIASM
+     - nfet_g5v0d10v5, 4 fingers of 5/2 um each
+     - mirror the 5 uA bias into MPDIODE
 
 GATE is a diode node of about 1/gm_MDIODE, so A1's output no longer
 integrates. Its pole, gm_MDIODE over the gate and wiring capacitance, lies
@@ -296,15 +305,20 @@ well above the crossings. PG is high impedance,
 with MPULLUP's current source against MN. At DC MN carries MPULLUP's current
 at every load, so PG can reach 0.09 V with MN in weak inversion, where its
 drain still has gain at 4.5 Ut. A1's output current into GATE times
-gm_MN/gm_MDIODE is the transconductance that charges PG, half of A1's own,
+gm_MN/gm_MDIODE is the transconductance that charges PG, half of A1's own
+by the sizes and a third in bench ea_driver with PG held at 0.3 V,
 so the loop above the PG pole is the first LDO half's with a slower
 integrator, which lowers the crossing at 100 pF and no load away from A1's
 own poles.
 
 A1's inputs are swapped, since MN inverts. MPGATE's 15 uA in MDIODE gives MN
-the 7.5 uA of MPULLUP, so A1's output current is near zero at rest. Every
+the 7.5 uA of MPULLUP, so A1's output current is near zero at rest, -2.2
+to 1.0 uA at tt, 1.835 V. Where PG must fall low it rises to 21 uA
+(section "What sets load regulation"). Every
 device that PG or VIN reaches is a 5 V device. A1's output now sits at 0.57
-to 0.93 V instead of swinging with PG.
+to 0.95 V instead of swinging with PG. The PMOS mirrors first had fingers of
+5 um at L = 2 um, which starved the driver at the low end of the line
+(section "The driver's bias").
 
 The minimum pass current and the network
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -366,7 +380,7 @@ marks a figure that the probe did not read.
      - rejected, PG's pole gm_Mn/C_PG sits under the crossing of the Cs path
    * - A1 with one 5 V pull-down and a 5 V mirror diode in place of its cascoded pull-down, 22 sizes at L of 0.5 to 4 um
      - 7.1 to 43.6 mV
-     - 15.1 to 42.5 deg for three sizes and four networks with a 100 uA ideal sink. Of six sizes whose own loop ran, the two under 11 mV leave A1 57.4 and 57.6 deg at tt (row ea_pm, 60 deg)
+     - 15.1 to 42.5 deg for three sizes and four networks with a 100 uA ideal sink. Of six sizes whose own loop ran, the two under 11 mV leave A1 57.4 and 57.6 deg at tt (row ea_pm of that time, 60 deg)
      - rejected, it breaks a met row of A1
    * - A1 as built with a wider MP, 200, 250 and 300 fingers, 150 uA kit sink
      - 19.7, 14.6 and 11.6 mV
@@ -401,17 +415,177 @@ marks a figure that the probe did not read.
      - 31.8 to 54.8 deg, least at ff_hot, 300 nF and 6 to 7 mA, in the notch, and VOUT's span at ss_hot 63 to 937 uV
      - Cs of 5.5 pF with 4 fingers kept, 47.2 deg and 337 uV
    * - chosen: MN 2 and MDIODE 4 fingers of 10/0.5 um, kit mirrors of 7.5 and 15 uA, 200 uA kit sink, Cs 5.5 pF, Rs 0.5 kOhm
-     - 4.57 mV after extraction
+     - 4.57 mV after extraction with the first bias, whose MPULLUP gave 3.8 of its 7.5 uA
      - 47.2 deg after extraction, ff_hot, 300 nF, 7.4 mA
-     - adopted, figures below
+     - adopted, with the bias of the next section
+
+The driver's bias
+~~~~~~~~~~~~~~~~~
+
+The driver's bias mirror first had PMOS fingers of 5 um at L = 2 um and
+NMOS devices of one 5/2 um finger. At ss_cold and VIN 1.352 V, the low end
+of the trimmed line, MPDIODE then needed a VSG of 1.30 V, which left
+MBIASM's drain about 54 mV, deep in triode. MPULLUP gave 3.8 of its 7.5 uA
+and MPGATE 7.2 of its 15 uA there, and 6.3 and 12.3 uA at tt (DR29). Load
+regulation still looked good, 4.57 mV, because the starved pull-up let MN
+hold PG with less gate drive.
+
+The fix lowers the overdrive of the whole mirror. The PMOS devices are
+10 um fingers at L = 1 um, 8 times the W/L of the first, and the NMOS pair
+four 5/2 um fingers each, so that MPDIODE's VSG falls and MBIASM's VDSAT
+with it. In an operating point of the LDO half at ss_cold, 1.352 V, on the
+schematic, MPDIODE's VSG is 1.21 V and MBIASM's VDS 145 mV against its
+VDSAT of 74 mV. The IBIAS pin then sits 386 mV under VIN after extraction
+(driver_headroom_mv), for the bias cell that will feed it.
+
+Bench ldo_loadreg prints the drain current of every device of the driver
+at no load and full load, found by its connections in the netlist, and
+driver_error_pct, the distance of MBIASM, MPDIODE, MPULLUP, MPGATE and MN
+from the current that the mirrors' W/L give from 5 uA. Row
+ldo_half_driver_bias holds each within 20% at both ends of the line. MDIODE
+also carries A1's output current and has no design current of its own.
+
+Each variant below ran on the schematic with the present network and sink,
+in a copy of the project with only the driver's sizes changed, by ``signoff
+sim signoff/shuntldo.toml BENCH --schematic`` on 2026-12-22: ldo_loadreg at
+ss_cold, 1.352 V for the currents of MPULLUP and MPGATE (design 7.5 and
+15 uA), the worst driver_error_pct and load regulation, ea_driver at
+ff_hot, 1.352 V for the lag at 30 MHz, and ldo_loop's short grid at
+ff_hot, 1.835 V for the least margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias mirror
+     - MPULLUP, MPGATE
+     - Worst error
+     - Load regulation
+     - Lag
+     - Least margin
+     - Verdict
+   * - first: PMOS 2, 3 and 6 fingers of 5/2 um, NMOS one 5/2 um finger each
+     - 3.78, 7.21 uA
+     - 51.9%
+     - 4.56 mV
+     - 21.70 deg
+     - 47.2 deg
+     - rejected, starved (DR29)
+   * - PMOS 4, 6 and 12 fingers of 10/1 um, NMOS two 5/2 um fingers each
+     - 6.75, 12.25 uA
+     - 18.3%
+     - 7.52 mV
+     - 22.27 deg
+     - 49.0 deg
+     - rejected, less room than the chosen mirror
+   * - PMOS 4, 6 and 12 fingers of 10/0.5 um, NMOS four 5/2 um fingers each
+     - 7.21, 9.86 uA
+     - 34.2%
+     - 9.82 mV
+     - 21.55 deg
+     - 52.1 deg
+     - rejected, the shorter PMOS mirror loses more to its VDS
+   * - PMOS 8, 12 and 24 fingers of 10/1 um, NMOS four 5/2 um fingers each
+     - 7.03, 12.68 uA
+     - 15.5%
+     - 7.83 mV
+     - 23.71 deg, 30.39 after extraction
+     - 49.1 deg
+     - rejected, over row ea_driver_lag's 30 degrees after extraction at ff_hot, from the larger PMOS drains on GATE and PG
+   * - chosen: PMOS 4, 6 and 12 fingers of 10/1 um, NMOS four 5/2 um fingers each
+     - 6.87, 12.47 uA
+     - 16.9%
+     - 7.64 mV
+     - 22.27 deg, 28.43 after extraction
+     - 49.0 deg
+     - adopted
+
+The figures after extraction of the fourth row come from ``signoff run
+signoff/shuntldo.toml`` on that variant, the run of 2026-12-22.
+
+After extraction the chosen mirror leaves MPGATE 17.0% and MPULLUP 8.4%
+under their design at ss_cold, 1.352 V. Both lose to their VDS, which at that point is smaller
+than MPDIODE's VSG: MPGATE's drain sits at GATE, 0.93 V, so it has 0.42 V.
+Its layout is 33.93 um by 32.70 um, 1116.8 um2, against 1969.9 um2 for the
+rejected mirror of 8, 12 and 24 fingers.
+
+What sets load regulation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At DC MN carries MPULLUP's current at every load, so the driver itself has
+no load error. As the load rises PG falls, 0.28 to 0.09 V at ss_cold,
+1.352 V, and MN at L = 0.5 um, with its drain lower, needs more gate drive
+for the same current. GATE rises 16.6 mV, MDIODE then carries more than
+MPGATE gives it, and A1 sources the difference: 10.9 uA at no load and
+21.1 uA at 8 mA in ldo_loadreg after extraction. A1 needs an input of
+that change over its transconductance into GATE, and VOUT moves by 4/3 of
+it, the divider's ratio:
+
+    dv = 4/3 x (I_A1,full - I_A1,noload) / gm_A1
+
+With 10.2 uA and the 1.774 mS of ea_driver at ss_cold this gives 7.67 mV,
+against 7.66 mV from the sweep, and 4.25 against 4.25 mV at tt, 1.352 V.
+tests/test_ldo_half.py holds the sweep to this sum at tt and ss_cold on
+the schematic.
+
+The first bias looked better, 4.57 mV, only because its pull-up was
+starved. The same sum says that load regulation can improve in two ways,
+with more of A1's transconductance or with less change of MN's gate drive
+along PG's path, which is the output conductance of MN at low VDS. A
+longer MN cuts that change, but it also raises PG's output resistance, so
+that PG integrates over a wider band and the double zero's notch at
+300 nF loses its damping. Each variant below ran on the schematic with the
+present bias and network, in the same way as the bias variants above:
+ldo_loadreg at ss_cold, 1.352 V, for load regulation and A1's current into
+GATE at no load and at 8 mA, and ldo_loop's short grid at ff_hot and tt,
+1.835 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MN and MDIODE
+     - Load regulation
+     - A1 into GATE
+     - Least margin, ff_hot / tt
+     - Verdict
+   * - 2 and 4 fingers of 10/0.5 um, chosen
+     - 7.64 mV
+     - 11.0 to 21.2 uA
+     - 49.0 deg at 300 nF, 8.07 mA / 54.2 deg at 100 pF, no load
+     - adopted
+   * - 4 and 8 fingers of 10/0.5 um
+     - 8.04 mV
+     - 11.4 to 22.5 uA
+     - 49.9 / 52.3 deg, both at 100 pF, no load
+     - rejected, no better
+   * - 2 and 4 fingers of 10/0.75 um
+     - 3.54 mV
+     - 4.1 to 8.6 uA
+     - 32.7 deg at 300 nF, 4.8 mA / 46.7 deg at 300 nF, 3.70 mA
+     - rejected, margin
+   * - 2 and 4 fingers of 10/1 um
+     - 2.66 mV
+     - 2.4 to 5.7 uA
+     - 26.8 deg at 300 nF, 3.70 mA / 40.8 deg at 300 nF, 2.85 mA
+     - rejected, margin
+   * - 4 and 8 fingers of 10/1 um
+     - 2.17 mV
+     - 2.3 to 5.1 uA
+     - 27.0 deg at 300 nF, 3.70 mA / 41.0 deg at 300 nF, 3.11 mA
+     - rejected, margin
+
+Load regulation and the notch's margin trade through PG's output
+conductance. The row has 2.3 mV left at ss_cold, 1.352 V, so more room
+must come from A1's transconductance, that is from its bias, which the
+bias cell will set.
 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 These come from ``signoff run signoff/shuntldo.toml``, the run that ``make
 signoff`` makes, on the extracted netlists of both cells at the three
-corners of CI, for the commit that adds the driver. Load regulation, with
-the other figures that ldo_loadreg prints:
+corners of CI, for the commit that sizes the driver's bias for the low end
+of the line, the run of 2026-12-22. Load regulation, with the other
+figures that ldo_loadreg prints:
 
 .. list-table::
    :header-rows: 1
@@ -426,69 +600,134 @@ the other figures that ldo_loadreg prints:
      - LDO half's own current at full load
    * - ss_cold
      - 1.352 V
-     - **4.57**
-     - 1.2006 V
-     - 0.284, 0.088 V
-     - 0.910, 0.926 V
-     - 13.6 uA
-     - 497 uA
+     - **7.66**
+     - 1.1966 V
+     - 0.285, 0.089 V
+     - 0.935, 0.952 V
+     - 24.0 uA
+     - 509 uA
    * - ss_cold
      - 1.835 V
-     - 2.15
+     - 2.26
      - 1.2010 V
      - 0.784, 0.544 V
-     - 0.918, 0.927 V
-     - 26.5 uA
-     - 568 uA
+     - 0.918, 0.928 V
+     - 26.7 uA
+     - 569 uA
    * - tt
      - 1.352 V
-     - 3.56
-     - 1.2026 V
+     - 4.25
+     - 1.2018 V
      - 0.478, 0.245 V
-     - 0.780, 0.794 V
-     - 22.8 uA
-     - 528 uA
+     - 0.788, 0.802 V
+     - 25.9 uA
+     - 532 uA
    * - tt
      - 1.835 V
-     - 1.96
-     - 1.2034 V
+     - 2.15
+     - 1.2035 V
      - 0.980, 0.699 V
-     - 0.769, 0.780 V
-     - 27.0 uA
-     - 583 uA
+     - 0.769, 0.781 V
+     - 27.3 uA
+     - 584 uA
    * - ff_hot
      - 1.352 V
-     - 3.72
-     - 1.2113 V
+     - 4.20
+     - 1.2115 V
      - 0.739, 0.446 V
-     - 0.591, 0.607 V
-     - 26.2 uA
-     - 547 uA
+     - 0.593, 0.611 V
+     - 27.0 uA
+     - 548 uA
    * - ff_hot
      - 1.835 V
-     - 2.35
-     - 1.2105 V
+     - 2.68
+     - 1.2110 V
      - 1.244, 0.900 V
-     - 0.572, 0.587 V
-     - 27.4 uA
+     - 0.572, 0.589 V
+     - 28.1 uA
      - 589 uA
 
-Every point is within the sizing target of 7.5 mV. The driver's supply
-current is what its VIN port draws, 27.5 uA by design. At DC all of
-MPULLUP's current flows through MN, so it stays within 0.2 uA of its no-load
-value at full load at every corner. At ss_cold and 1.352 V it is 13.6 uA,
-because MPDIODE's VSG of about 1.15 V leaves MBIASM about 0.2 V, and the
-loop still holds PG there with MN carrying about half its design current.
-VOUT at no load sits 10 to 11 mV high at ff_hot, an offset that load
-regulation does not see.
+Every point is within the limit of 10 mV, and all but ss_cold, 1.352 V
+within the sizing target of 7.5 mV. The driver's supply current is what
+its VIN port draws, 27.5 uA by design. VOUT at no load sits 10 to 11 mV
+high at ff_hot, an offset that load regulation does not see.
+
+The driver's currents from the same runs, at no load and full load where
+they differ, with A1's current into GATE and the largest driver_error_pct:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - MBIASM
+     - MPULLUP and MN
+     - MPGATE
+     - MDIODE
+     - A1 into GATE
+     - Worst error
+   * - ss_cold
+     - 1.352 V
+     - 4.64 uA
+     - 6.87, 7.01 uA
+     - 12.49, 12.45 uA
+     - 23.4, 33.5 uA
+     - 10.9, 21.1 uA
+     - **17.0%**
+   * - ss_cold
+     - 1.835 V
+     - 4.97 uA
+     - 7.33, 7.51 uA
+     - 14.43 uA
+     - 16.1, 19.8 uA
+     - 1.6, 5.4 uA
+     - 3.9%
+   * - tt
+     - 1.352 V
+     - 4.89 uA
+     - 7.20, 7.39 uA
+     - 13.81 uA
+     - 18.1, 23.4 uA
+     - 4.3, 9.7 uA
+     - 8.2%
+   * - tt
+     - 1.835 V
+     - 4.99 uA
+     - 7.33, 7.56 uA
+     - 15.01 uA
+     - 12.8, 16.0 uA
+     - -2.2, 1.0 uA
+     - 2.2%
+   * - ff_hot
+     - 1.352 V
+     - 4.97 uA
+     - 7.25, 7.53 uA
+     - 14.81 uA
+     - 13.1, 17.0 uA
+     - -1.7, 2.3 uA
+     - 3.3%
+   * - ff_hot
+     - 1.835 V
+     - 5.02 uA
+     - 7.30, 7.63 uA
+     - 15.76 uA
+     - 9.8, 12.5 uA
+     - -6.0, -3.2 uA
+     - 5.0%
+
+MN carries MPULLUP's current at DC, as it must. The IBIAS pin sits 386 mV
+under VIN at ss_cold, 1.352 V, and 487 mV at tt.
 
 Over 40 fixed-seed mismatch samples, ``signoff sim signoff/shuntldo.toml
-ldo_loadreg --schematic --corner ss_cold,ff_hot --samples 40`` at VIN
-1.352 V gave load regulation of at most 5.11 mV, VOUT at no load from 1.1904
-to 1.2088 V at ss_cold and from 1.2025 to 1.2206 V at ff_hot, and the
-driver's supply current from 13.1 to 14.2 uA and from 25.3 to 28.0 uA. The
-driver has no replica of MP, so no net static pull-down can run VOUT up to
-VIN at no load (DR20).
+ldo_loadreg --schematic --corner ss_cold,ff_hot --samples 40 --at
+vin=1.352``, the run of 2026-12-22, gave load regulation of at most
+8.97 mV, VOUT at no load from 1.1863 to 1.2047 V at ss_cold and from
+1.2027 to 1.2207 V at ff_hot, and the driver's supply current from 22.4 to
+26.7 uA and from 25.8 to 29.0 uA. The worst driver_error_pct reached
+23.4% at ss_cold, where MPGATE fell to 11.49 uA, so the mirror holds its
+20% at the nominal point but not in every sample. Row ldo_half_driver_bias
+runs without samples. The driver has no replica of MP, so no net static
+pull-down can run VOUT up to VIN at no load (DR20).
 
 Phase margin, the least of each run over its grid and walks:
 
@@ -499,14 +738,23 @@ Phase margin, the least of each run over its grid and walks:
      - 1.352 V
      - 1.835 V
    * - tt
-     - 58.6 deg, 100 pF, no load
-     - 51.7 deg, 100 pF, no load
+     - 58.8 deg, 100 pF, no load
+     - 50.9 deg, 100 pF, no load
    * - ss_cold
-     - 59.2 deg, 133.4 nF, 1.93 mA
-     - 54.1 deg, 100 pF, no load
+     - 61.8 deg, 100 pF, no load
+     - 53.7 deg, 100 pF, no load
    * - ff_hot
-     - 53.9 deg, 103.7 nF, 1.20 mA
-     - **47.2** deg, 300 nF, 7.40 mA
+     - 55.4 deg, 100 pF, no load
+     - **48.6** deg, 100 pF, no load
+
+The notch at 300 nF follows closely at ff_hot, 1.835 V: 49.0 degrees at
+8.07 mA, where the first bias had its least, 47.2 degrees at 7.40 mA. The
+highest crossing at 100 pF and 1 mA (row ldo_half_crossover) is 9.7 and
+18.9 MHz at tt, 7.3 and 18.5 MHz at ss_cold and 8.4 and 13.9 MHz at
+ff_hot, at 1.352 and 1.835 V, against the 30 MHz of the architecture's
+budget for the 100 pF step (DR14). The driver passes PG a third of A1's
+transconductance into GATE (pg_gm_ms of ea_driver), and the first LDO half
+crossed at 19.0 to 43.9 MHz there.
 
 The load step, dv_mv on the rising and then the falling edge:
 
@@ -519,35 +767,80 @@ The load step, dv_mv on the rising and then the falling edge:
      - 300 nF, 1.428 V
      - 300 nF, 1.835 V
    * - tt
-     - 520.3 / 211.2
-     - 521.6 / 501.2
-     - 39.0 / 32.1
+     - 521.0 / 211.9
+     - 522.3 / 497.0
+     - 39.1 / 32.2
      - 37.8 / 30.9
    * - ss_cold
-     - 522.8 / 216.8
-     - 525.1 / 491.9
-     - 39.3 / 32.6
+     - 523.7 / 219.4
+     - 525.6 / 489.4
+     - 39.4 / 32.8
      - 38.0 / 31.3
    * - ff_hot
-     - 529.9 / 201.7
-     - 528.3 / **531.8**
-     - 39.3 / 32.3
-     - 38.0 / 31.0
+     - **531.0** / 201.9
+     - 529.3 / 529.7
+     - 39.4 / 32.4
+     - 38.1 / 31.1
 
-VOUT's span over the last quarter of each level is at most 85.5 uV (tt,
-300 nF, 1.835 V). Every 300 nF point is within 60 mV, and every 100 pF point
-misses by about nine times. The driver's slower integrator and the larger
-Cs slow the loop's answer to the fast droop, 520 to 532 mV against 288 to
-302 mV before, and on the falling edge at 1.835 V VOUT overshoots by about
-0.5 V. The transient path of the next step of the study must carry both.
+VOUT's span over the last quarter of each level is at most 53.3 uV
+(ss_cold, 300 nF, 1.835 V). Every 300 nF point is within 60 mV, and every
+100 pF point misses by about nine times. The driver's slower integrator
+and the larger Cs slow the loop's answer to the fast droop, 521 to 531 mV
+against 288 to 302 mV in the first LDO half. On load release PG rises
+with MPULLUP's 7.5 uA alone, so VOUT overshoots by 489 to 530 mV at
+1.835 V (DR31). The transient path of the next step of the study must
+carry both edges.
+
+Settling at the least-margin points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A small-signal margin of 47 to 49 degrees at 300 nF hides a lightly damped
+pole pair of the closed loop near the double zero (DR32). Bench ldo_settle
+steps the load once in 100 ns from 1 mA, the load step's low level, to the
+point's load and holds it, and reads settle_us, the time from the end of
+the edge to VOUT's last exit from 1 mV about its final value, the
+operating point at that load. A run that ends outside the band gives no
+figure, which voids the row's point. The run lasts twice the row's limit.
+
+The limits come from ldo_step's holds. Row ldo_half_settled reads VOUT's
+span over the last quarter of each hold, so VOUT must have settled within
+3/4 of it: 300 us of the 400 us hold at 300 nF (row ldo_half_settling)
+and 3 us of the 4 us hold at 100 pF (row ldo_half_settling_fast). The
+points are the least-margin points of ldo_loop: 300 nF at 7.40 and
+8.07 mA and 1.835 V, the notch's least with the first bias and now, and
+100 pF at no load at both ends of the line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 300 nF, 7.40 mA / 8.07 mA
+     - 100 pF, no load, 1.352 V / 1.835 V
+   * - tt
+     - 137.5 / 137.8 us
+     - 0.32 / 0.39 us
+   * - ss_cold
+     - 133.1 / 133.7 us
+     - 0.32 / 0.36 us
+   * - ff_hot
+     - 125.1 / 125.5 us
+     - 0.38 / 0.59 us
+
+The ringing is there as DR32 describes it. VOUT written at ff_hot,
+8.07 mA (``signoff sim tests/cases/ldo_checks.toml ldo_settle_written
+--corner ff_hot --at vin=1.835 --at cl=300n --at load=8.07m`` on the
+extracted netlists) rings with a period of 6.1 us, 0.163 MHz, and its
+envelope decays with 37 us, a Q of about 19. The step's peak is 29.9 mV,
+and 37 us times ln(29.9) is 126 us, which is the time to 1 mV that the
+bench reads. ldo_step's hold of 400 us is more than ten such decay
+times. Both rows are met with more than half of their time to spare.
 
 At the other four corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make characterise`` adds tt_cold, tt_hot, ss_hot and ff_cold. ``signoff sim
-signoff/shuntldo_full.toml ldo_loop``, and the same for ldo_loadreg and
-ldo_step, with ``--corner tt_cold,tt_hot,ss_hot,ff_cold`` on the extracted
-netlists for the same commit gave:
+``make characterise`` adds tt_cold, tt_hot, ss_hot and ff_cold and runs
+ldo_loop on its full grid. ``signoff run signoff/shuntldo_full.toml`` on
+the extracted netlists, the run of 2026-12-22 for the same commit, gave:
 
 .. list-table::
    :header-rows: 1
@@ -557,31 +850,39 @@ netlists for the same commit gave:
      - Load regulation 1.352 V / 1.835 V
      - Step at 100 pF, worst edge
      - Step at 300 nF, worst edge
+     - Settling at 300 nF
    * - tt_cold
-     - 54.4 deg, 1.835 V, 100 pF, no load
-     - 3.88 / 1.97 mV
-     - 452.4 mV
-     - 35.7 mV
+     - 53.8 deg, 1.835 V, 100 pF, no load
+     - 5.44 / 2.13 mV
+     - 453.1 mV
+     - 35.8 mV
+     - 117.8 us
    * - tt_hot
-     - 49.5 deg, 1.835 V, 100 pF, no load
-     - 3.64 / 2.23 mV
-     - 624.6 mV
-     - 43.5 mV
+     - 48.4 deg, 1.835 V, 100 pF, no load
+     - 4.14 / 2.52 mV
+     - 625.5 mV
+     - 43.6 mV
+     - 157.6 us
    * - ss_hot
-     - 49.3 deg, 1.835 V, 100 pF, no load
-     - 3.84 / 2.23 mV
-     - **721.4** mV
+     - **48.4** deg, 1.835 V, 100 pF, no load
+     - 4.41 / 2.49 mV
+     - **722.3** mV
      - 47.7 mV
+     - 181.7 us
    * - ff_cold
-     - 51.8 deg, 1.835 V, 300 nF, 9.19 mA
-     - 3.67 / 1.86 mV
-     - 383.3 mV
-     - 32.1 mV
+     - 52.8 deg, 1.835 V, 300 nF, 9.6 mA
+     - 4.56 / 2.01 mV
+     - 383.8 mV
+     - 32.2 mV
+     - 99.8 us
 
-VOUT's span over the last quarter of each level is at most 330.1 uV (ss_hot,
-300 nF, 1.835 V). Over all seven corners the worst points are 47.2 degrees
-(ff_hot), 4.57 mV (ss_cold) and 721.4 mV (ss_hot, 1.835 V, 100 pF). The hot
-corners droop most at 100 pF, as they did in the first LDO half.
+VOUT's span over the last quarter of each level is at most 220 uV (ss_hot,
+300 nF). The worst driver_error_pct of these corners is 13.5% at tt_cold,
+and ea_gate_gm reads 1.33 mS at tt_hot and 1.29 mS at ss_hot, just inside
+its 1.3 mS. Over all seven corners the worst points are 48.4 degrees
+(ss_hot), 7.66 mV (ss_cold), 722.3 mV (ss_hot, 1.835 V, 100 pF) and
+181.7 us (ss_hot). The hot corners droop most at 100 pF, as they did in the
+first LDO half.
 
 Budget of the LDO half
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -597,8 +898,8 @@ MPULLUP's fixed current at every load.
      - Current
      - At 15 mA of load
    * - A1 with its 5 uA bias
-     - 210 to 220 uA (row ea_current)
-     - 220 uA
+     - 195 to 219 uA (row ea_current)
+     - 219 uA
    * - PG driver with its 5 uA bias
      - 32.5 uA
      - 32.5 uA
@@ -612,13 +913,16 @@ MPULLUP's fixed current at every load.
      - Ipass/150
      - 101 uA
    * - total
-     - 458 uA + load/150
+     - 443 to 467 uA + load/150
      - 568 uA
 
 ldo_loadreg prints the LDO half's own current, all that VIN supplies less
-the load, and gave 568 to 589 uA at 15 mA in the runs above, the ideal
-biases included. That leaves 211 to 232 uA of the 0.8 mA budget for A2, the
-bias cell and the sense path.
+the load, and gave 569 to 589 uA at 15 mA in the runs above, the ideal
+biases included. That leaves 211 to 231 uA of the 0.8 mA budget for A2,
+the bias cell and the sense path. The stretch row amp_current allows
+100 uA for A1 and A2 together, and A1 alone takes 195 to 219 uA, so the
+row is exceeded before A2 exists. Most of A1's current is its output
+stage, the mirrors of 4 that give its transconductance.
 The driver of the first probe with kd 4 took Ipass/37.5 on top, 400 uA at
 15 mA (DR21). The minimum pass current is now the largest part that could
 still shrink, and the no-load margin at 100 pF is what it buys.
@@ -639,8 +943,12 @@ The benches
      - ldo_half_pm, at least 45 deg
    * - ldo_loadreg
      - DC sweep of the load from 0 to 8 or 15 mA
-     - dv_mv, vout_noload_v, pg_noload_v, pg_full_v
-     - ldo_half_load_regulation, at most 10 mV
+     - dv_mv, vout_noload_v, pg_noload_v, pg_full_v, the LDO half's and the driver's supply current, each driver device's current at no load and full load, driver_error_pct, A1's current into GATE, mcasp_margin_mv and driver_headroom_mv
+     - ldo_half_load_regulation, at most 10 mV, ldo_half_driver_bias, at most 20%, and ea_mcasp_saturation, at least 0 mV
+   * - ldo_settle
+     - load from 1 mA to the point's load in 100 ns, then constant for twice the row's time
+     - settle_us, settled_at_end, peak_mv and final_v
+     - ldo_half_settling, at most 300 us at 300 nF, and ldo_half_settling_fast, at most 3 us at 100 pF
    * - ldo_step
      - load from 1 to 10 mA in 100 ns and back, C_L of 100 pF and 300 nF
      - dv_mv on each edge, droop_mv, overshoot_mv, and span_uv, VOUT's span over the last quarter of each level
@@ -648,7 +956,14 @@ The benches
 
 Each row of signoff/shuntldo_cells.toml names cell = "error_amp", and the
 benches place both cells, so signoff runs each bench on the extracted
-netlists of A1 and the driver in ``make signoff``. You run one
+netlists of A1 and the driver in ``make signoff``. ldo_loadreg is a
+command, benches/ldo_loadreg.py, on the deck benches/ldo_loadreg.spice.
+The extracted netlist renumbers devices and splits their fingers, so the
+command finds each device of the driver and A1's MCASP by its model, gate
+and drain and source nets in the schematic netlist of its cell
+(benches/devices.py), checks that its fingers add up to its width within
+1%, and adds the lines that print their currents and margin to the deck's
+control section. A device that it cannot find voids the run. You run one
 bench alone on the schematic with, for example,
 
     signoff sim signoff/shuntldo.toml ldo_loop --schematic --corner ss_cold
@@ -676,14 +991,19 @@ A1 and the driver after the deck's title line:
     cd build/hand && ngspice -b ldo_loadreg.spice
 
 A case deck runs the same way from build/hand, where its
-``../../benches/ldo_half.spice`` reaches the bench's copy. This run gave
-dv_mv of 3.5746 mV and VOUT of 1.2026 V at no load, the same as ``signoff
-sim signoff/shuntldo.toml ldo_loadreg --schematic --corner tt --at
-vin=1.352``. With ``ngspice -n``, which skips .spiceinit, it gave 3.3537 mV
-and 1.1979 V.
+``../../benches/ldo_half.spice`` reaches the bench's copy. On 2026-12-22
+this run gave dv_mv of 4.2643 mV and VOUT of 1.2018 V at no load, the same
+as ``signoff sim signoff/shuntldo.toml ldo_loadreg --schematic --corner tt
+--at vin=1.352``. With ``ngspice -n``, which skips .spiceinit, it gave
+4.0601 mV and 1.1968 V. The deck alone prints no driver currents, which
+the command adds.
 
-ldo_step holds each level for 4 us at 100 pF and 400 us at 300 nF, and its
-largest time step is 2 ns, 50 points along each ramp. The run starts from
+ldo_step holds each level for 4 us at 100 pF and 400 us at 300 nF. Its
+largest time step is 2 ns at 100 pF, 50 points along each ramp, and 20 ns
+at 300 nF, 5 points along each ramp. The deck takes both the hold and the
+step from C_L. In the check run of DR33, in the design review's fifth round,
+a 20 ns step moved dv_mv at 300 nF by at most 0.002 mV, while any step
+coarser than 2 ns moved it at 100 pF by 2 to 10 mV. The run starts from
 the DC operating point at 1 mA, where VOUT is settled, and the first level
 is still held in full, so that a loop that oscillates or drifts away from
 that point has the time to show it before the rising edge. Row
@@ -694,8 +1014,49 @@ level. For the first LDO half, ``signoff sim signoff/shuntldo.toml ldo_step
 0.22 uV at ff_hot, each at 300 nF and VIN 1.835 V, and the same runs on the
 extracted netlist 2.8, 29.9 and 0.19 uV. The full first hold made each 300 nF point about 40%
 longer, 41 s against 28 to 30 s alone on the schematic at tt, and 114 s
-against 80 s after extraction at 1.835 V. A 1 ns step changed dv_mv by
-0.08 mV or less at three points.
+against 80 s after extraction at 1.835 V, both with a 2 ns step at 300 nF.
+A 1 ns step changed dv_mv by 0.08 mV or less at three points.
+
+On 2026-12-22, on the tree of commit f960392 with the 2 ns step at both C_L
+and then with the present deck, ``signoff sim signoff/shuntldo.toml ldo_step
+--schematic --corner tt --at vin=1.428 --at cl=300n`` took 70.8 s with
+600124 time points at 2 ns and 9.0 s with 60038 at 20 ns, beside other runs
+on the machine's 8 cores. The same command with ``--at cl=100p``, and with
+``--corner ff_hot --at vin=1.835 --at cl=100p,300n``, gave these edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN, C_L
+     - dv_mv at 2 ns, rise and fall
+     - dv_mv at the present step, rise and fall
+   * - tt, 1.428 V, 100 pF
+     - 518.969, 211.191 mV
+     - 518.969, 211.191 mV
+   * - tt, 1.428 V, 300 nF
+     - 38.9786, 32.1213 mV
+     - 38.9776, 32.1212 mV
+   * - ff_hot, 1.835 V, 100 pF
+     - 527.292, 530.504 mV
+     - 527.292, 530.504 mV
+   * - ff_hot, 1.835 V, 300 nF
+     - 38.0131, 31.0227 mV
+     - 38.0113, 31.0222 mV
+
+The ff_hot run of both C_L took 75.9 s before and 10.9 s after, and the
+300 nF figures moved by 0.0018 mV at most. At 100 pF a coarser step moved
+the schematic's dv_mv by less than DR33 found. With the largest step of the
+deck that signoff sim wrote for each 100 pF point above set to 3, 4, 5, 10
+and 20 ns, ``ngspice -b`` moved dv_mv by up to 2.25 mV at tt and up to
+3.50 mV at ff_hot, the most at 20 ns. The 100 pF run takes about 2 s at 2 ns, so it keeps that step.
+
+Test test_step_against_fine_step of tests/test_ldo_half.py holds the step.
+At tt, 1.428 V and each C_L it runs the bench and case deck ldo_step_fine,
+the same circuit with a 2 ns step at both C_L, and holds each edge's dv_mv
+within 0.1 mV of the 2 ns run. It also holds the bench's 300 nF run under a
+fifth of the 2 ns run's time points, as ngspice counts them in the run's
+log, so that a deck that kept 2 ns fails. The 2 ns run at 300 nF takes most
+of the test's 82 s.
 
 The crossing finder
 -------------------
@@ -804,6 +1165,123 @@ the number of grid points, refined points and walks. Walks that have not
 all ended after 40 rounds, a margin that is not finite and a crossing search
 that fails each make the bench exit non-zero.
 
+The grid above is the full form of the search. CI runs a short form, whose
+grid is half as dense in log along both axes, followed by the same walks
+with the same steps. The bench's option ``--form`` chooses the form, and
+each top configuration sets it in its [vars] entry ``ldo_loop_form``, which
+the bench's command in signoff/shuntldo_cells.toml reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Run by
+     - Form
+     - Grid
+   * - signoff/shuntldo.toml
+     - ``make signoff`` in CI, and ``signoff sim signoff/shuntldo.toml ldo_loop``
+     - short
+     - 8 C_L by 6 or 7 loads
+   * - signoff/shuntldo_full.toml
+     - ``make characterise``, and ``signoff sim signoff/shuntldo_full.toml ldo_loop``
+     - full
+     - 15 C_L by 11 or 12 loads
+
+The short form's C_L are 100 pF, 316 pF, 1 nF, 3.16 nF, 10 nF, 31.6 nF,
+100 nF and 300 nF, two a decade with 300 nF as the last. Between
+neighbouring loads MP's current changes by a factor of four or less, so a
+dip a factor of four wide in C_L or in MP's current has a grid point on its
+slope. A narrower dip between the short grid's points may start no walk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN
+     - Loads of the short form
+   * - below 1.5 V
+     - 0, 30, 150 and 600 uA, 2.4 and 8 mA
+   * - 1.5 V and above
+     - the same to 2.4 mA, then 9.6 and 15 mA
+
+A row or ``--at`` that fixes both C_L and the load runs that one point in
+either form, and one that fixes C_L alone searches the form's loads. A
+configuration that includes signoff/shuntldo_cells.toml without setting
+``ldo_loop_form``, such as the test configurations under tests/cases, passes
+``--form`` without a value, and ldo_loop there exits with status 2 and gives
+no figure. ``-D ldo_loop_form=full`` on ``signoff sim
+signoff/shuntldo.toml ldo_loop`` runs the full form with the CI
+configuration.
+
+On 2026-12-22, on the tree of commit f960392 with the short form added,
+``signoff sim signoff/shuntldo.toml ldo_loop --schematic --corner C --at
+vin=V`` and the same command with signoff/shuntldo_full.toml ran at each
+corner and VIN below, the short and the full form of one corner and VIN at
+the same time, beside other jobs on the machine's 8 cores. Each pair ran
+twice, and both runs gave the same margins. The CPU time is the user and
+system time of ``signoff sim`` with its ngspice runs, by ``/usr/bin/time``,
+for the first and the second run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Short form, least margin and its C_L and load
+     - Full form, least margin and its C_L and load
+     - Points, short and full
+     - CPU time of the short form
+     - CPU time of the full form
+     - Short form's share of the time
+   * - tt, 1.352 V
+     - 60.646 deg, 100 pF, no load
+     - 60.646 deg, 100 pF, no load
+     - 75 and 203
+     - 35.1 and 46.6 s
+     - 82.0 and 101.8 s
+     - 43 and 46%
+   * - tt, 1.835 V
+     - 54.819 deg, 100 pF, no load
+     - 54.819 deg, 100 pF, no load
+     - 85 and 208
+     - 47.8 and 54.4 s
+     - 102.8 and 121.5 s
+     - 46 and 45%
+   * - ss_cold, 1.352 V
+     - 59.379 deg, 131.6 nF, 2.018 mA
+     - 59.370 deg, 133.4 nF, 1.933 mA
+     - 91 and 204
+     - 45.3 and 60.6 s
+     - 90.8 and 113.6 s
+     - 50 and 53%
+   * - ss_cold, 1.835 V
+     - 56.854 deg, 100 pF, no load
+     - 56.854 deg, 100 pF, no load
+     - 85 and 208
+     - 52.1 and 66.2 s
+     - 127.3 and 139.8 s
+     - 41 and 47%
+   * - ff_hot, 1.352 V
+     - 53.941 deg, 107.1 nF, 1.2 mA
+     - 53.939 deg, 103.7 nF, 1.2 mA
+     - 74 and 189
+     - 41.1 and 44.0 s
+     - 80.2 and 101.0 s
+     - 51 and 44%
+   * - ff_hot, 1.835 V
+     - 47.176 deg, 300 nF, 7.403 mA
+     - 47.176 deg, 300 nF, 7.403 mA
+     - 84 and 208
+     - 33.0 and 44.4 s
+     - 78.0 and 98.4 s
+     - 42 and 45%
+
+The short form's least is within 0.009 degree of the full form's at every
+corner and VIN. Over the six runs it took 254.4 s of CPU against 561.3 s in
+the first set, 45%, and 316.0 s against 676.1 s in the second, 47%. That is
+above the 40% that was aimed at. Its grid has 48 or 56 points against 165 or
+180, but its walks run 26 to 43 refined points, about as many as the full
+form's 24 to 39, and in smaller batches. These runs are on the schematic.
+The extracted netlist's runs, which CI makes, were not timed in either form.
+
 tests/test_range_search.py holds the search to synthetic margin surfaces on
 the bench's own grid, each dip 8 degrees deep and a factor of two wide at
 half its depth: a dip off the grid on either side of a grid point along each
@@ -813,10 +1291,26 @@ C_L fixed. It finds each least within 0.05 degree of a fine scan, where the
 grid alone reads 2.6 to 5.0 degrees high. It keeps one case as a listed
 miss. A dip a factor of 1.3 wide, centred between the grid points of both
 axes, leaves under 0.1 degree at its nearest grid points, starts no walk, and
-is missed by 6.7 degrees. tests/test_ldo_loop.py runs the
-walk along the load at tt, VIN 1.835 V and 150 nF on the schematic, and runs
-its least refined point again as a point of its own. For the first LDO
-half both gave 37.193 degrees at 3.394 mA.
+is missed by 6.7 degrees.
+
+On the short grid the same file holds dips a factor of four wide between
+the grid points, where the grid alone reads 2.9 to 5.3 degrees high and the
+walks find each least within 0.03 degree of a fine scan. It keeps one more
+listed miss. A dip a factor of two wide at 5.0 nF and 79 uA leaves 0.32
+degree at the nearest short grid point, which stays 0.11 degree above its
+lowest neighbour, so no walk starts there, and the short form misses the dip
+by 6.9 degrees. The full form finds it within 0.02 degree, where its grid
+alone reads 1.05 degrees high.
+
+tests/test_ldo_loop.py runs the walk along the load at tt, VIN 1.835 V and
+150 nF on the schematic in both forms, and runs each form's least refined
+point again as a point of its own. For the first LDO half the full form and
+its rerun gave 37.193 degrees at 3.394 mA. For the present LDO half both
+forms and their reruns gave 65.574 degrees at 3.394 mA, in the run of
+``build/venv/bin/python3 -m pytest -q tests/test_ldo_loop.py
+tests/test_range_search.py`` of 2026-12-22 on the same tree. The file also
+runs one point, 100 pF and 1 mA at tt and VIN 1.352 V, in each top
+configuration, and checks that each runs its own form and prints one point.
 
 Results of the first LDO half
 -----------------------------
@@ -1199,12 +1693,42 @@ points at each corner. It took 8.3 minutes on 8 cores beside other runs.
 The search reads 0.04 and 0.07 degree below the dense grid, whose points
 fall beside the least, with 206 and 218 points against 667.
 
+The design review's fifth round
+-------------------------------
+
+The fifth round read the LDO half with the PG driver. Section "PG driver"
+gives the figures, from the runs of 2026-12-22 named there.
+
+DR29 is confirmed and fixed. The first bias gave MPULLUP 3.78 of its
+7.5 uA and MPGATE 7.21 of its 15 uA at ss_cold, 1.352 V on the schematic.
+The chosen mirror holds every current within 17.0% after extraction
+(section "The driver's bias"). Load regulation rose from 4.57 to 7.66 mV
+there, since A1 now supplies MN's whole gate drive (section "What sets load
+regulation").
+
+DR30 is confirmed. A1 drives GATE at 0.57 to 0.95 V, and MCASP is in
+triode at 1.352 V at every corner, 45 to 248 mV short of saturation. The
+rows of A1 with the driver replace the six rows of A1 alone, as the guide
+"Error amplifier A1" describes.
+
+DR31 is confirmed. VOUT overshoots by 489 to 530 mV at 100 pF and 1.835 V
+on load release, with PG rising on MPULLUP's current alone.
+
+DR32 is confirmed in its ringing and not in its settling time. The pole
+pair rings at 0.163 MHz with a decay of 37 us, but VOUT enters 1 mV of its
+final value 125 to 182 us after a step to the least-margin load, at every
+corner (section "Settling at the least-margin points").
+
+DR33 is confirmed and fixed. The section "The benches" gives the time step
+and its test.
+
 What is missed
 --------------
 
-signoff/pending lists the rows that the LDO half still misses, with their
-worst points. The phase margin and load regulation rows are met at the
-three corners of CI after extraction and left the list with the driver.
+signoff/pending lists the rows that the LDO half and A1 with the driver
+still miss, with their worst points. The phase margin, load regulation,
+settling and driver bias rows are met at the three corners of CI after
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1213,9 +1737,23 @@ three corners of CI after extraction and left the list with the driver.
      - Worst after extraction (CI corners)
      - Limit
    * - ldo_half_load_step
-     - 531.8 mV at ff_hot, 1.835 V, 100 pF, and 520 to 532 mV at every 100 pF point. Every 300 nF point is met
+     - 531.0 mV at ff_hot, 1.428 V, 100 pF, and 489 to 531 mV at every 100 pF point. Every 300 nF point is met
      - 60 mV
+   * - ldo_half_crossover
+     - 7.34 MHz at ss_cold, 1.352 V, and 7.3 to 18.9 MHz at every point
+     - 30 MHz
+   * - ea_gate_gm
+     - 1.27 mS at ff_hot, 1.352 V
+     - 1.3 to 3.8 mS
+   * - ea_mcasp_saturation
+     - -235.5 mV at tt, 1.352 V, and -45.1 mV at best (ff_hot)
+     - 0 mV
 
-The transient path of the next step of the study is what must close it
-(DR17). The driver leaves A1's own row ea_gain_low_vin as it was, since that
-row measures A1 alone driving 5.3 pF.
+The transient path of the next step of the study must close the 100 pF
+step (DR17). It must add pull-up on PG as well as pull-down, since on load
+release PG rises with MPULLUP's 7.5 uA alone (DR31), and it carries the
+step where the loop's crossover at 100 pF stays under 30 MHz. A1's
+transconductance at ff_hot waits for the constant-gm bias cell, and
+MCASP's saturation for an output stage of A1 redrawn for the GATE level.
+The pending reason of ea_mcasp_saturation gives three attempts with a
+single diode for casp, each of which took MPULLUP out of saturation.

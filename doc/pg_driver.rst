@@ -6,7 +6,7 @@ gate of the pass device MP, from GATE, which the error amplifier's output
 drives. A PMOS mirror pulls PG up with a fixed current and the NMOS MN pulls
 it down, mirrored from the diode MDIODE at GATE. Every device is a 5 V device,
 since PG and VIN reach them. The starting sizes come from the probes of the
-guide LDO loop study, section PG driver.
+guide LDO loop study, sections PG driver and The driver's bias.
 
 Ports
 -----
@@ -22,7 +22,7 @@ The ports stand in this order in the netlist and the layout.
      - Use
    * - VIN
      - supply
-     - 1.36 V to 2.1 V
+     - 1.352 V to 2.1 V
      - the regulator's input node, the PMOS sources and their n-well
    * - VSS
      - ground
@@ -79,41 +79,41 @@ W is the total width over all fingers. The sizes are those that
      - IBIAS
      - IBIAS
      - VSS
-     - 5
+     - 20
      - 2
-     - 1
+     - 4
    * - MBIASM
      - nfet_g5v0d10v5
      - pbias
      - IBIAS
      - VSS
-     - 5
+     - 20
      - 2
-     - 1
+     - 4
    * - MPDIODE
      - pfet_g5v0d10v5
      - pbias
      - pbias
      - VIN
-     - 10
-     - 2
-     - 2
+     - 40
+     - 1
+     - 4
    * - MPULLUP
      - pfet_g5v0d10v5
      - PG
      - pbias
      - VIN
-     - 15
-     - 2
-     - 3
+     - 60
+     - 1
+     - 6
    * - MPGATE
      - pfet_g5v0d10v5
      - GATE
      - pbias
      - VIN
-     - 30
-     - 2
-     - 6
+     - 120
+     - 1
+     - 12
 
 How it works
 ------------
@@ -124,6 +124,20 @@ MPGATE mirror MPDIODE by their widths, so MPULLUP pulls PG up with 7.5 uA and
 MPGATE feeds 15 uA into the diode MDIODE at GATE. MN mirrors MDIODE at a
 ratio of 20 to 40 and pulls PG down. These are the currents of the width
 ratios at the present sizes, with every device in saturation.
+
+The bias mirror must keep MBIASM in saturation at the low end of the
+trimmed line, VIN 1.352 V at ss, -40 C, where MPDIODE's VSG is largest.
+The PMOS mirrors are 10 um fingers at L = 1 um and the NMOS pair four
+fingers of 5 um at L = 2 um, so that both run near weak inversion. In an
+operating point of the LDO half there, on the schematic, MPDIODE's VSG is
+1.21 V and leaves MBIASM 145 mV against its VDSAT of 74 mV, and the IBIAS
+pin sits 387 mV under VIN for the bias cell that will feed it. The first
+sizes, 5 um at L = 2 um for the PMOS diode, needed 1.30 V and left MBIASM
+54 mV, so that MPULLUP gave 3.8 of its 7.5 uA. Bench ldo_loadreg prints
+every device's current at no load and full load, and row
+ldo_half_driver_bias holds each bias current within 20% of the value above
+at both ends of the line. The guide "LDO loop study", section "The
+driver's bias", gives the variants and the figures.
 
 The error amplifier's output moves GATE, and with it the current of MN
 against the fixed pull-up of MPULLUP. PG rises where MN carries less than
@@ -190,9 +204,8 @@ and write the extracted netlist alone, in seconds, with
 which writes ``build/extracted/pg_driver.spice``.
 
 These results come from ``signoff run signoff/shuntldo.toml``, the run of
-2026-12-22 on this machine for the commit that places the driver in the
-LDO half with MDIODE of four fingers. The first command gave the same
-verdicts for the commit that brought this guide.
+2026-12-22 on this machine for the commit that sizes the driver's bias for
+the low end of the line.
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +220,20 @@ verdicts for the commit that brought this guide.
      - 7 devices and 5 ports match, ports in the configuration's order
      - pass
    * - pex
-     - 108.3 fF of wiring capacitance, no wire resistance
+     - 174.7 fF of wiring capacitance, no wire resistance
      - pass
 
-The drawn layers span 30.74 um by 26.40 um, and lvs gives the cell an area
-of 818.2 um2.
+The drawn layers span 33.93 um by 32.70 um, and lvs gives the cell an area
+of 1116.8 um2.
 
 What is not done
 ----------------
 
-The three benches of the LDO half place the cell, and their rows judge it
-after extraction with the error amplifier, as the guide "LDO loop study"
-describes. No bench of its own measures its PG swing or its gain from GATE
-to PG alone. drc runs no antenna and no density rules on it, as on every
+The benches of the LDO half place the cell, and their rows judge it after
+extraction with the error amplifier, as the guide "LDO loop study"
+describes. Bench ea_driver measures it with A1 alone, its transconductance
+into PG, that path's lag at 30 MHz and PG's low level, as the guide "Error
+amplifier A1" describes. No bench measures the driver without A1. Its
+bias still comes from an ideal 5 uA source in every bench, until the bias
+cell exists. drc runs no antenna and no density rules on it, as on every
 cell of the project.

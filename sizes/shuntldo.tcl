@@ -2,8 +2,9 @@
 
 # Starting sizes for the error amplifier, chosen from the probes in
 # doc/error_amp.rst, and for the PG driver, from the probes of the guide
-# LDO loop study, section PG driver, until the sizing engine writes this
-# file. W is the total width in um, L the length in um, nf the finger count.
+# LDO loop study, sections PG driver and The driver's bias, until the
+# sizing engine writes this file. W is the total width in um, L the length
+# in um, nf the finger count.
 
 set sizes {
     error_amp {
@@ -27,10 +28,10 @@ set sizes {
     pg_driver {
         MN      {model nfet_g5v0d10v5 W 20 L 0.5 nf 2}
         MDIODE  {model nfet_g5v0d10v5 W 40 L 0.5 nf 4}
-        MBIASN  {model nfet_g5v0d10v5 W 5 L 2 nf 1}
-        MBIASM  {model nfet_g5v0d10v5 W 5 L 2 nf 1}
-        MPDIODE {model pfet_g5v0d10v5 W 10 L 2 nf 2}
-        MPULLUP {model pfet_g5v0d10v5 W 15 L 2 nf 3}
-        MPGATE  {model pfet_g5v0d10v5 W 30 L 2 nf 6}
+        MBIASN  {model nfet_g5v0d10v5 W 20 L 2 nf 4}
+        MBIASM  {model nfet_g5v0d10v5 W 20 L 2 nf 4}
+        MPDIODE {model pfet_g5v0d10v5 W 40 L 1 nf 4}
+        MPULLUP {model pfet_g5v0d10v5 W 60 L 1 nf 6}
+        MPGATE  {model pfet_g5v0d10v5 W 120 L 1 nf 12}
     }
 }

@@ -69,3 +69,14 @@ def printed(folder, bench, run):
     assert figures, f"{log} prints no figures"
     return figures
 
+
+def logged(path):
+    """Return {name: [values]} of the "name = number" lines of a log"""
+    assert path.is_file(), f"no log {path}"
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals and name.isidentifier():
+            figures.setdefault(name, []).append(float(number))
+    assert figures, f"{path} prints no figures"
+    return figures

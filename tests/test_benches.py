@@ -10,7 +10,7 @@ import math
 from pathlib import Path
 
 import pytest
-from signoff_sim import simulate, value
+from signoff_sim import logged, printed, simulate, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -19,17 +19,6 @@ SIGNOFF = "signoff/shuntldo.toml"
 CHECKS = "tests/cases/error_amp_checks.toml"
 NETLIST = ROOT / "build" / "netlist" / "error_amp.spice"
 GATE_FARADS = 5.3e-12
-
-
-@pytest.fixture
-def say(capsys):
-    """Print progress past pytest's capture"""
-
-    def report(message):
-        with capsys.disabled():
-            print(f"\n  {message}", end="", flush=True)
-
-    return report
 
 
 def circuit(path):
@@ -58,6 +47,7 @@ def netlist_width(instance):
 # Keep each test deck's circuit equal to its bench's
 @pytest.mark.parametrize("case, bench, changed", [
     ("error_amp_gm", "error_amp_loop", {}),
+    ("error_amp_loop_meas", "error_amp_loop", {}),
     ("error_amp_stress_device", "error_amp_stress_op", {}),
     ("error_amp_pghigh", "error_amp_pglow", {"Vfb fb 0 0.85": ["Vfb fb 0 0.95"]}),
     ("error_amp_offset_series", "error_amp_offset",
@@ -75,9 +65,9 @@ def test_case_decks_follow_their_benches(case, bench, changed, say):
 # Crossover against gm times the mirror ratio over the gate capacitance
 @pytest.mark.parametrize("vin", ["1.4", "1.8"])
 def test_crossover_against_hand_figure(vin, say):
-    _, loop = simulate(SIGNOFF, "error_amp_loop", "tt", f"vin={vin}")
+    folder, _ = simulate(SIGNOFF, "error_amp_loop", "tt", f"vin={vin}")
     _, probe = simulate(CHECKS, "error_amp_gm", "tt", f"vin={vin}")
-    crossover = value(loop, "ea_crossover", f"tt vin={vin}")
+    crossover, = logged(folder / "error_amp_loop" / f"tt_vin_{vin}" / "command.log")["crossover_mhz"]
     gm = value(probe, "check_gm", f"tt vin={vin}") * 1e-3
 
     # Form the hand figure
@@ -128,9 +118,9 @@ def test_offset_follows_series_source(say):
 
 # PG low with FB under VREF, near VIN with FB over it
 def test_pglow_tells_low_from_high(say):
-    _, low = simulate(SIGNOFF, "error_amp_pglow", "ss_cold")
+    folder, _ = simulate(SIGNOFF, "error_amp_pglow", "ss_cold")
     _, high = simulate(CHECKS, "error_amp_pghigh", "ss_cold")
-    pg_low = value(low, "ea_pg_low", "ss_cold")
+    pg_low = printed(folder, "error_amp_pglow", "ss_cold")["pg_low_mv"]
     pg_high = value(high, "check_pg_high", "ss_cold")
     say(f"PG {pg_low:.1f} mV with FB low, {pg_high:.1f} mV with FB high")
     assert pg_low < 100

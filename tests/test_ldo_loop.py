@@ -1,8 +1,10 @@
 """LDO half loop bench tests"""
 
-# The parts of benches/ldo_loop.py on small made-up inputs, then one point
-# of the bench under `signoff sim --schematic` against the same loop broken
-# by a large inductor and capacitor (tests/cases/ldo_loop_broken.spice).
+# The parts of benches/ldo_loop.py on small made-up inputs, its two grids
+# and its --form option, then one point of the bench under `signoff sim
+# --schematic` against the same loop broken by a large inductor and
+# capacitor (tests/cases/ldo_loop_broken.spice), one point in each top
+# configuration and a walk along the load in each form.
 
 import math
 import os
@@ -21,7 +23,9 @@ from crossings import Band, LoopError  # noqa: E402
 from signoff_sim import simulate, value  # noqa: E402
 
 SIGNOFF = "signoff/shuntldo.toml"
+SIGNOFF_FULL = "signoff/shuntldo_full.toml"
 CHECKS = "tests/cases/ldo_checks.toml"
+BENCH = ROOT / "benches" / "ldo_loop.py"
 
 
 # Read SPICE numbers
@@ -60,6 +64,68 @@ def test_grid_spacing():
     assert 1 < min(ratios) and max(ratios) <= 10 ** 0.25 * (1 + 1e-12)
 
 
+# Space the short grid so that a dip a factor of four wide has a grid point on it
+def test_short_grid_spacing():
+    print("C_L two a decade, MP's current four times or less between loads")
+    for values, largest in ((ldo_loop.SHORT_LOADS_LOW_END, 8e-3), (ldo_loop.SHORT_LOADS_HIGH_END, 15e-3)):
+        currents = [load + 10e-6 for load in values]
+        ratios = [high / low for low, high in zip(currents, currents[1:])]
+        print(f"loads {values}, largest ratio {max(ratios):.3f}")
+        assert values[0] == 0 and values[-1] == largest
+        assert 1 < min(ratios) and max(ratios) <= 4.0
+    capacitors = ldo_loop.SHORT_CAPACITORS
+    ratios = [high / low for low, high in zip(capacitors, capacitors[1:])]
+    print(f"{len(capacitors)} C_L from {capacitors[0]:.4g} to {capacitors[-1]:.4g} F, largest ratio {max(ratios):.3f}")
+    assert capacitors[0] == pytest.approx(100e-12) and capacitors[-1] == pytest.approx(300e-9)
+    assert 1 < min(ratios) and max(ratios) <= 10 ** 0.5 * (1 + 1e-12)
+
+
+# Choose each form's grid
+@pytest.mark.parametrize("form, capacitors, low_end, high_end", [
+    ("full", ldo_loop.CAPACITORS, ldo_loop.LOADS_LOW_END, ldo_loop.LOADS_HIGH_END),
+    ("short", ldo_loop.SHORT_CAPACITORS, ldo_loop.SHORT_LOADS_LOW_END, ldo_loop.SHORT_LOADS_HIGH_END),
+])
+def test_option_chooses_form(form, capacitors, low_end, high_end):
+    chosen = ldo_loop.options(["--form", form]).form
+    print(f"--form {form} reads {chosen}, {len(capacitors)} C_L by {len(low_end)} or {len(high_end)} loads")
+    assert chosen == form
+    for vin, loads in (("1.352", low_end), ("1.835", high_end)):
+        axis_capacitors, axis_loads = ldo_loop.axes({"SIGNOFF_VIN": vin}, chosen)
+        assert axis_capacitors.values == tuple(capacitors) and axis_loads.values == tuple(loads)
+    assert len(ldo_loop.SHORT_CAPACITORS) < len(ldo_loop.CAPACITORS)
+    assert len(ldo_loop.SHORT_LOADS_HIGH_END) < len(ldo_loop.LOADS_HIGH_END)
+
+
+# Refuse an unknown form
+@pytest.mark.parametrize("form", ["medium", "Short", "", "short,full"])
+def test_axes_unknown_form(form):
+    print(f"form {form!r} is refused")
+    with pytest.raises(ldo_loop.BenchError, match="unknown form"):
+        ldo_loop.axes({"SIGNOFF_VIN": "1.835"}, form)
+
+
+# Exit non-zero on a missing, unknown or garbled option
+@pytest.mark.parametrize("arguments, message", [
+    ([], "the following arguments are required: --form"),
+    (["--form"], "expected one argument"),
+    (["--form", "medium"], "invalid choice"),
+    (["--form", "Short"], "invalid choice"),
+    (["--form", ""], "invalid choice"),
+    (["--form", "short", "full"], "unrecognized arguments"),
+    (["--grid", "short"], "the following arguments are required: --form"),
+    (["--for", "short"], "the following arguments are required: --form"),
+    (["--form", "short", "--grid", "short"], "unrecognized arguments"),
+])
+def test_option_refused(arguments, message):
+    print(f"ldo_loop.py {' '.join(arguments)!r}")
+    environment = {key: word for key, word in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(BENCH), *arguments], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stderr.strip())
+    assert done.returncode == 2
+    assert message in done.stderr
+
+
 # Narrow an axis to one value
 def test_axes_narrowed():
     print("SIGNOFF_CL fixes C_L, SIGNOFF_LOAD fixes the load")
@@ -67,6 +133,16 @@ def test_axes_narrowed():
     assert capacitors.values == (1e-9,) and len(loads.values) == len(ldo_loop.LOADS_HIGH_END)
     capacitors, loads = ldo_loop.axes({"SIGNOFF_VIN": "1.835", "SIGNOFF_CL": "1n", "SIGNOFF_LOAD": "1m"})
     assert capacitors.values == (1e-9,) and loads.values == (1e-3,)
+
+
+# Narrow both axes to one point in the short form
+def test_short_axes_narrowed():
+    print("SIGNOFF_CL and SIGNOFF_LOAD off the short grid give one point")
+    capacitors, loads = ldo_loop.axes({"SIGNOFF_VIN": "1.835", "SIGNOFF_CL": "1n"}, "short")
+    assert capacitors.values == (1e-9,) and loads.values == tuple(ldo_loop.SHORT_LOADS_HIGH_END)
+    capacitors, loads = ldo_loop.axes({"SIGNOFF_VIN": "1.352", "SIGNOFF_CL": "150n", "SIGNOFF_LOAD": "1m"},
+                                      "short")
+    assert capacitors.values == (pytest.approx(150e-9),) and loads.values == (1e-3,)
 
 
 # Refuse a run without VIN or with a garbled capacitor
@@ -146,10 +222,11 @@ def test_band_runs_disagree(tmp_path):
 
 
 # Exit non-zero outside signoff
-def test_bench_outside_signoff():
-    print("the command without SIGNOFF_DIR")
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_bench_outside_signoff(form):
+    print(f"the command with --form {form} without SIGNOFF_DIR")
     environment = {key: word for key, word in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "ldo_loop.py")], env=environment,
+    done = subprocess.run([sys.executable, str(BENCH), "--form", form], env=environment,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert "SIGNOFF_DIR is not set" in done.stderr
@@ -173,6 +250,33 @@ def test_tian_against_broken_loop():
     assert len(tian_mhz) == 1 and tian_mhz[0] == pytest.approx(broken_mhz, rel=0.02)
 
 
+# Run one point alone in each top configuration
+# A row may fix C_L and the load, which leaves one point in either form.
+@pytest.mark.parametrize("config, form", [(SIGNOFF, "short"), (SIGNOFF_FULL, "full")])
+def test_configuration_chooses_form(config, form):
+    print(f"{config}, tt, VIN 1.352 V, C_L 100 pF, load 1 mA")
+    folder, rows = simulate(config, "ldo_loop", "tt", ["vin=1.352", "cl=100p", "load=1m"], missed=True)
+    log = (folder / "ldo_loop" / "tt_cl_100p_load_1m_vin_1.352" / "command.log").read_text()
+    found = [line for line in rows if line["row"] == "ldo_half_pm"]
+    print(f"{len(found)} value of ldo_half_pm: {[line['value'] for line in found]}")
+    assert f"{form} grid of 1 C_L by 1 loads" in log
+    assert log.count("pm_deg = ") == 1 and "over 1 grid and 0 refined points" in log
+    assert len(found) == 1
+
+
+# Fail ldo_loop in a configuration that sets no form
+def test_configuration_without_form():
+    print(f"{CHECKS} includes the bench but sets no ldo_loop_form")
+    command = ["signoff", "sim", CHECKS, "ldo_loop", "--schematic", "--corner", "tt",
+               "--at", "vin=1.352", "--at", "cl=100p", "--at", "load=1m"]
+    print("running:", " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    print(done.stdout[-2000:])
+    assert done.returncode != 0
+    assert "pm_deg=" not in done.stdout
+    assert "argument --form: expected one argument" in done.stdout
+
+
 # Read every point that a run printed
 def printed_points(log):
     """Return [(kind, C_L text, load text, pm_deg)] from a command log"""
@@ -186,17 +290,22 @@ def printed_points(log):
     return points
 
 
-# Walk along the load at one C_L, and rerun the least refined point alone
-def test_search_along_load():
-    print("tt, VIN 1.835 V, C_L 150 nF, loads searched")
-    folder, rows = simulate(SIGNOFF, "ldo_loop", "tt", ["vin=1.835", "cl=150n"], missed=True)
+# Walk along the load at one C_L in each form, and rerun the least refined point alone
+@pytest.mark.parametrize("config, form, loads", [
+    (SIGNOFF, "short", ldo_loop.SHORT_LOADS_HIGH_END),
+    (SIGNOFF_FULL, "full", ldo_loop.LOADS_HIGH_END),
+])
+def test_search_along_load(config, form, loads):
+    print(f"{config}, tt, VIN 1.835 V, C_L 150 nF, loads searched on the {form} grid")
+    folder, rows = simulate(config, "ldo_loop", "tt", ["vin=1.835", "cl=150n"], missed=True)
     log = (folder / "ldo_loop" / "tt_cl_150n_vin_1.835" / "command.log").read_text()
+    assert f"{form} grid of 1 C_L by {len(loads)} loads" in log
     points = printed_points(log)
     grid = [point for point in points if point[0] == "grid"]
     refined = [point for point in points if point[0] == "refined"]
     least = min(margin for *_, margin in points)
     print(f"{len(grid)} grid and {len(refined)} refined points, least {least:.3f} deg")
-    assert len(grid) == len(ldo_loop.LOADS_HIGH_END) and refined
+    assert len(grid) == len(loads) and refined
     assert log.count("pm_deg = ") == len(points)
     assert re.search(rf"least margin {least:.3f} deg at C_L 150nF", log)
     ends = [float(figure) for figure in re.findall(r"(?m)^ldo_loop: walk from .* ended at .*, (\S+) deg$", log)]
@@ -205,8 +314,8 @@ def test_search_along_load():
 
     # Rerun the least refined point as a point of its own
     _, capacitor, load, margin = min(refined, key=lambda point: point[3])
-    assert load not in {ldo_loop.spice_text(value) for value in ldo_loop.LOADS_HIGH_END}
-    _, rows = simulate(SIGNOFF, "ldo_loop", "tt", ["vin=1.835", f"cl={capacitor}", f"load={load}"], missed=True)
+    assert load not in {ldo_loop.spice_text(value) for value in loads}
+    _, rows = simulate(config, "ldo_loop", "tt", ["vin=1.835", f"cl={capacitor}", f"load={load}"], missed=True)
     alone = [float(line["value"]) for line in rows if line["row"] == "ldo_half_pm"]
     print(f"refined point at load {load}A read {margin:.3f} deg, alone {alone} deg")
     assert alone == [pytest.approx(margin, abs=0.05)]

@@ -5,7 +5,9 @@
 # between grid points, a least on the grid's edge and two dips of unequal
 # depth. Each dip is 8 degrees deep and a factor of two wide at half its
 # depth in C_L and in the pass device's current, but for the narrower dip
-# of the listed miss.
+# of the listed miss. The short grid of CI has dips a factor of four wide
+# between its points, and a dip a factor of two wide that the full grid
+# finds and the short grid misses.
 
 import math
 import sys
@@ -22,18 +24,22 @@ from range_search import Axis, Search, SearchError, search  # noqa: E402
 
 CAPACITORS = Axis("C_L", ldo_loop.CAPACITORS)
 LOADS = Axis("load", ldo_loop.LOADS_HIGH_END)
+FULL = (CAPACITORS, LOADS)
+SHORT = (Axis("C_L", ldo_loop.SHORT_CAPACITORS), Axis("load", ldo_loop.SHORT_LOADS_HIGH_END))
 
 # Divider current that MP carries at no load
 DIVIDER = 10e-6
 
 # Margin surface with dips
-def surface(dips, base=60.0, width=2.0):
+def surface(dips, base=60.0, width=2.0, grid=FULL):
     """Return margin(C_L, load) of a gentle tilt and Gaussian dips
 
     Each dip is (C_L position, load position, depth), with its centre given
-    in grid cells of the two axes, and width is its factor at half depth.
+    in grid cells of the two axes of grid, and width is its factor at half
+    depth.
     """
-    centres = [(math.log10(CAPACITORS.value(u)), math.log10(LOADS.value(v) + DIVIDER), depth)
+    capacitors, loads = grid
+    centres = [(math.log10(capacitors.value(u)), math.log10(loads.value(v) + DIVIDER), depth)
                for u, v, depth in dips]
     sigma = math.log10(width) / 2 / math.sqrt(2 * math.log(2))
 
@@ -50,15 +56,16 @@ def surface(dips, base=60.0, width=2.0):
 
 
 # Least of a surface by a fine scan
-def scanned_least(margin, u, v):
-    """Return the least of margin over a fine scan of one cell either side of (u, v)"""
+def scanned_least(margin, u, v, grid=FULL):
+    """Return the least of margin over a fine scan of one cell of grid either side of (u, v)"""
+    capacitors, loads = grid
     steps = 200
     least = math.inf
     for i in range(steps + 1):
         for j in range(steps + 1):
-            a = min(max(u - 1 + 2 * i / steps, 0), CAPACITORS.last)
-            b = min(max(v - 1 + 2 * j / steps, 0), LOADS.last)
-            least = min(least, margin((CAPACITORS.value(a), LOADS.value(b))))
+            a = min(max(u - 1 + 2 * i / steps, 0), capacitors.last)
+            b = min(max(v - 1 + 2 * j / steps, 0), loads.last)
+            least = min(least, margin((capacitors.value(a), loads.value(b))))
     return least
 
 
@@ -106,20 +113,57 @@ def test_narrow_dip_between_grid_points():
     assert least < expected + 0.2
 
 
-# Find a dip between grid points, on either side and along either axis
-@pytest.mark.parametrize("u, v", [(6.4, 5.5), (6.6, 5.5), (6.5, 5.4), (6.5, 5.6), (3.3, 8.7), (9.7, 2.3)])
-def test_dip_between_grid_points(u, v):
-    print(f"dip of 8 deg at C_L position {u}, load position {v}")
-    margin = surface([(u, v, 8.0)])
-    finder = search(margin, [CAPACITORS, LOADS])
+# Search a surface with one dip and hold the search to a scan of the dip
+def check_dip_found(margin, grid, u, v):
+    """Fail unless the search finds the dip at (u, v) that the grid misses"""
+    finder = search(margin, grid)
     position, least = finder.least()
-    expected = scanned_least(margin, u, v)
+    expected = scanned_least(margin, u, v, grid=grid)
     grid_least = min(margin(finder.values(point)) for point in finder.grid())
     runs = len(finder.points()) - len(finder.grid())
     print(f"least {least:.3f} deg at {position}, scanned {expected:.3f}, grid {grid_least:.3f}, {runs} refined")
     assert grid_least > expected + 1
     assert expected <= least < expected + 0.2
     assert abs(position[0] - u) < 0.25 and abs(position[1] - v) < 0.25
+
+
+# Find a dip between grid points, on either side and along either axis
+@pytest.mark.parametrize("u, v", [(6.4, 5.5), (6.6, 5.5), (6.5, 5.4), (6.5, 5.6), (3.3, 8.7), (9.7, 2.3)])
+def test_dip_between_grid_points(u, v):
+    print(f"dip of 8 deg at C_L position {u}, load position {v}")
+    check_dip_found(surface([(u, v, 8.0)]), [CAPACITORS, LOADS], u, v)
+
+
+# Find a dip a factor of four wide between the points of the short grid
+@pytest.mark.parametrize("u, v", [(2.5, 2.5), (3.5, 3.5), (2.3, 1.7), (5.5, 5.5), (6.5, 5.5), (2.5, 0.5)])
+def test_short_grid_dip_between_grid_points(u, v):
+    print(f"dip of 8 deg, a factor of 4 wide, at short C_L position {u}, load position {v}")
+    check_dip_found(surface([(u, v, 8.0)], width=4.0, grid=SHORT), SHORT, u, v)
+
+
+# Find a dip a factor of two wide with each grid
+# Listed miss of the short grid: the dip, at 5.0 nF and 79 uA, leaves 0.32
+# degree at the nearest short grid point and under 0.07 degree at the other
+# three. That point stays 0.11 degree above its lowest neighbour, so no walk
+# starts there, and the short grid misses the dip by 6.9 degrees. The full
+# grid finds it within 0.02 degree, where its grid alone reads 1.05 degrees
+# high.
+@pytest.mark.parametrize("form", [
+    "full",
+    pytest.param("short", marks=pytest.mark.xfail(
+        strict=True, reason="a dip a factor of two wide between the short grid's points starts no walk")),
+])
+def test_narrow_dip_by_form(form):
+    grid = FULL if form == "full" else SHORT
+    print(f"dip of 8 deg, a factor of 2 wide, at short C_L position 3.4, load position 1.6, {form} grid")
+    margin = surface([(3.4, 1.6, 8.0)], width=2.0, grid=SHORT)
+    finder = search(margin, grid)
+    _, least = finder.least()
+    expected = scanned_least(margin, 3.4, 1.6, grid=SHORT)
+    grid_least = min(margin(finder.values(point)) for point in finder.grid())
+    print(f"least {least:.3f} deg, scanned {expected:.3f}, grid {grid_least:.3f}, "
+          f"{len(finder.points())} points, {len(finder.walks)} walks")
+    assert expected <= least < expected + 0.2
 
 
 # Keep a least on the grid's corner

@@ -65,18 +65,18 @@ C {devices/ipin.sym} 540 -120 0 0 {name=p3 lab=GATE}
 C {devices/opin.sym} 980 -170 0 0 {name=p4 lab=PG}
 C {devices/ipin.sym} -80 -120 0 0 {name=p5 lab=IBIAS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 -70 0 0 {name=MBIASN
-W=5
+W=20
 L=2
-nf=1
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -70 0 0 {name=MBIASM
-W=5
+W=20
 L=2
-nf=1
+nf=4
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -84,9 +84,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 460 -70 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -320 0 0 {name=MPDIODE
-W=10
-L=2
-nf=2
+W=40
+L=1
+nf=4
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -94,9 +94,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -320 0 1 {name=l4 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -270 0 0 {name=l5 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 -320 0 0 {name=MPGATE
-W=30
-L=2
-nf=6
+W=120
+L=1
+nf=12
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -113,9 +113,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -320 0 0 {name=MPULLUP
-W=15
-L=2
-nf=3
+W=60
+L=1
+nf=6
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X

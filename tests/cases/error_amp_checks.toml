@@ -23,6 +23,10 @@ deck = "tests/cases/error_amp_pghigh.spice"
 name = "error_amp_stress_device"
 deck = "tests/cases/error_amp_stress_device.spice"
 
+[[bench]]
+name = "error_amp_loop_meas"
+deck = "tests/cases/error_amp_loop_meas.spice"
+
 # Recorded figures
 
 [[spec]]
@@ -77,3 +81,30 @@ unit = "V"
 stretch = true
 about = "largest terminal voltage of MFB from benches/thin_oxide_op.py"
 at = {vin = ["2.1"]}
+
+[[spec]]
+name = "check_meas_gain"
+figure = "error_amp_loop_meas.gain_db"
+cell = "error_amp"
+unit = "dB"
+stretch = true
+about = "loop gain of A1 in unity feedback at 1 Hz read by meas"
+at = {vin = ["1.8"]}
+
+[[spec]]
+name = "check_meas_pm"
+figure = "error_amp_loop_meas.pm_deg"
+cell = "error_amp"
+unit = "deg"
+stretch = true
+about = "phase margin of A1 in unity feedback read by meas on the first crossing, as the loop bench read it before the crossing finder"
+at = {vin = ["1.8"]}
+
+[[spec]]
+name = "check_meas_crossover"
+figure = "error_amp_loop_meas.crossover_mhz"
+cell = "error_amp"
+unit = "MHz"
+stretch = true
+about = "first unity-gain crossing of A1 in unity feedback read by meas"
+at = {vin = ["1.8"]}

@@ -16,6 +16,10 @@ LDO half load step by measure
 .param t_fall = {t_rise + 100n + hold}
 .param t_stop = {t_fall + 100n + hold}
 
+* Take the largest time step by C_L, as the bench does
+.param max_step = {cl < 1n ? 2n : 20n}
+.csparam max_step = {max_step}
+
 * Supply, reference and biases
 Vvin vin 0 {vin}
 Vref vref 0 0.9
@@ -51,7 +55,7 @@ let t_stop = load_points[10]
 
 * Run as the bench does
 save vout
-tran 0.1n $&t_stop 0 2n
+tran 0.1n $&t_stop 0 $&max_step
 
 * Measure the level before each edge and the extremes after it
 meas tran level_rise find v(vout) at=$&t_rise

@@ -1,0 +1,72 @@
+A1 with the PG driver at two frequencies
+
+* A second method for the phase lag of bench ea_driver, which reads it on
+* a sweep from 1 kHz with the phase unwrapped along it. This deck runs one
+* AC point at 1 kHz and one at 30 MHz and takes the difference of their
+* wrapped phases, which holds while the lag stays within 180 degrees.
+
+* A1 drives GATE, the diode of the PG driver, with its inputs swapped as
+* in the LDO half: the divider side reaches its VREF port and the reference
+* its FB port. Three copies of A1 measure it into the load it has.
+* The first drives the driver with PG held at 0.3 V, the middle of PG's
+* range at VIN 1.352 V, for the transconductance into GATE, the
+* transconductance into PG and its phase lag at 30 MHz.
+* The second has its output held at the first one's GATE level, for the
+* largest current it sources and sinks there.
+* The third drives its own driver open loop with the divider side 50 mV
+* low and PG free, for PG's low level.
+
+* Defaults for a run by hand
+.param vin = 1.352
+
+* Supply, reference and one bias for each cell
+Vvin vin 0 {vin}
+Vref vref 0 0.9
+Ibias1 vin ibias1 5u
+Ibias2 vin ibias2 5u
+Ibias3 vin ibias3 5u
+Idriverbias1 vin driverbias1 5u
+Idriverbias3 vin driverbias3 5u
+
+* Drive the divider side with the AC input
+Vdivider1 divider1 0 dc 0.9 ac 1
+
+* First copy, PG held
+xamp1 vin 0 divider1 vref gateout1 ibias1 error_amp
+Vgate1 gateout1 gate1 0
+xdriver1 vin 0 gate1 pg1 driverbias1 pg_driver
+Vpg1 pg1 0 0.3
+
+* Second copy, output held at GATE's level
+Vdivider2 divider2 0 0.5
+xamp2 vin 0 divider2 vref out2 ibias2 error_amp
+Ehold out2 0 gate1 0 1
+
+* Third copy, open loop into its driver
+Vdivider3 divider3 0 0.85
+xamp3 vin 0 divider3 vref gate3 ibias3 error_amp
+xdriver3 vin 0 gate3 pg3 driverbias3 pg_driver
+Cpg3 pg3 0 5.3p
+
+.control
+set num_threads=1
+
+* Read the phase at 1 kHz
+ac lin 1 1k 1k
+let low = ph(i(vpg1)/v(divider1))*180/pi
+set low_deg = $&low
+
+* Read the phase at 30 MHz
+ac lin 1 30meg 30meg
+let high = ph(i(vpg1)/v(divider1))*180/pi
+let point_lag_deg = $low_deg - high
+if point_lag_deg gt 180
+  let point_lag_deg = point_lag_deg - 360
+end
+if point_lag_deg le -180
+  let point_lag_deg = point_lag_deg + 360
+end
+echo "point_lag_deg = $&point_lag_deg"
+.endc
+
+.end

@@ -43,11 +43,13 @@ The schematic build prints four lines of `tclvareval(): error executing ... can'
 
 | Cell | Guide | State |
 |---|---|---|
-| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched after extraction; ea_gain_low_vin is missed at the hot corners with VIN = 1.4 V |
-| pg_driver, the PG driver of the LDO half | doc/pg_driver.rst | drawn, clean in drc, lvs and pex, benched in the LDO half after extraction |
-| the LDO half, A1 and the PG driver with the pass device, divider, slow-rolloff network and minimum pass current of kit devices | doc/ldo_loop_study.rst | benches of both cells after extraction; phase margin, load regulation and the 300 nF load step are met, the 100 pF load step is missed |
+| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched alone and with the PG driver after extraction; ea_gate_gm is missed at ff_hot and ea_mcasp_saturation at every corner |
+| pg_driver, the PG driver of the LDO half | doc/pg_driver.rst | drawn, clean in drc, lvs and pex, benched with A1 and in the LDO half after extraction, every bias current within 20% of its design |
+| the LDO half, A1 and the PG driver with the pass device, divider, slow-rolloff network and minimum pass current of kit devices | doc/ldo_loop_study.rst | benches of both cells after extraction; phase margin, load regulation, settling and the 300 nF load step are met, the 100 pF load step and the 30 MHz crossover are missed |
 
 The regulator around them is not drawn yet. signoff/pending lists every row of the specification that is not met, with its reason, and doc/design_review.rst gives the state of each fault of the design review.
+
+Bench ldo_loadreg prints the current of every device of the PG driver at no load and full load, each one's distance from its design, and A1's current into the driver. You find them in the command.log of each run, for example build/signoff/shuntldo/spec/ldo_loadreg/ss_cold_vin_1.352/command.log after `make signoff`, and in build/signoff/shuntldo.sim.ldo_loadreg/spec/ldo_loadreg/ after `signoff sim signoff/shuntldo.toml ldo_loadreg --schematic`.
 
 The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at every finger width that the design draws, at tt, ss and ff and at -40, 27 and 125 C, and each device's mismatch coefficients A_VT and A_beta, are built by `make tables` and described in doc/tables.rst. The sizing engine that will read them is not written yet.
 
