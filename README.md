@@ -55,7 +55,7 @@ The device tables, gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W of six kit devices at ev
 
 The whole grid of 144 tables and the mismatch file took 51.3 s and 757 MB on this machine's 8 cores in the `make benchmark-tables` run of 2026-12-22 for the commit that adds the width axis. The 54 tables of one 5 um finger before it took 62 to 67 s and 320 MB.
 
-A clean clone's `bash .ci/run` took 963 s and 999 s on this machine's 8 cores in two runs of 2026-12-22 for the commits that place the PG driver in the LDO half. In the first, `make tables` took 98 s, 85 s for the tables and 14 s for the mismatch runs, the tests 186 s and the spec benches of `make signoff` 664 s, most of it ldo_loop and the 300 nF points of ldo_step. The same run held to two cores by `taskset -c 0,1` passed in 4111 s, over the 60 minutes that CI allows: the tables took 395 s, the mismatch runs 65 s, the tests 332 s and the spec benches 3298 s. Before the driver, for the commit that adds the tables' width axis, the runs took 424 s on 8 cores and 1080 s on two. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
+A clean clone's `bash .ci/run` held to two cores by `taskset -c 0,1` took 1288 s on 2026-12-22 for the commit that sizes the PG driver's bias, within the 45 minutes that CI is held to. The tables took 217 s, the mismatch runs 37 s, the tests 416 s and the spec benches of `make signoff` 607 s. The same clean clone on this machine's 8 cores took 681 s, with the tables in 63 s, the mismatch runs in 12 s, the tests in 401 s, since pytest runs one test at a time, and the spec benches in 194 s. For the commits that placed the PG driver the run took 963 s and 999 s on 8 cores and 4111 s on two, over the 60 minutes that CI allows. ldo_step then took a 2 ns step at 300 nF and ldo_loop searched its full grid in CI, which sections "The benches" and "The range search" of the LDO loop study describe. `make characterise` runs the seven corners of signoff/shuntldo_full.toml outside CI.
 
 ## Make targets
 
