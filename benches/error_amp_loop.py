@@ -22,27 +22,13 @@ import sys
 from pathlib import Path
 
 from crossings import Band, Finder, LoopError, read_wrdata
-from spice import BenchError, run
+from spice import BenchError, header_parameters, run
 
 # Coarse sweep, whose first point at 1 Hz gives gain_db
 COARSE = [Band(1.0, 1e9, 100, "dec")]
 
 # Operating-point line of the first round
 LEVEL = re.compile(r"(?m)^operating point pg_v (\S+)$")
-
-
-# Repeat the header's parameters
-def parameters(header):
-    """Return the .param lines of the header
-
-    The deck repeats them after the circuit, as signoff does for a deck, so
-    that a run's --at pg_level wins over the circuit's default.
-    """
-    lines = [line.strip() for line in Path(header).read_text().splitlines()
-             if line.strip().lower().startswith(".param")]
-    if not lines:
-        raise BenchError(f"{header} sets no parameters")
-    return lines
 
 
 # Write one round's deck
@@ -53,7 +39,7 @@ def deck(stem, circuit, header, netlist, bands, first):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{circuit}"',
-        *parameters(header),
+        *header_parameters(header),
         "",
         ".control",
         "set num_threads=1",

@@ -21,7 +21,7 @@ import sys
 from pathlib import Path
 
 import devices
-from spice import BenchError, run
+from spice import BenchError, header_parameters, run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ldo_loadreg.spice"
@@ -137,10 +137,6 @@ def deck(template, header, netlist, saves, report):
     signoff does for a deck, so that a run's VIN wins.
     """
     lines = template.splitlines()
-    header_parameters = [line.strip() for line in Path(header).read_text().splitlines()
-                         if line.strip().lower().startswith(".param")]
-    if not header_parameters:
-        raise BenchError(f"{header} sets no parameters")
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     sweeps = [index for index, line in enumerate(lines) if line.strip().lower().startswith("dc ")]
@@ -150,7 +146,7 @@ def deck(template, header, netlist, saves, report):
                for line in lines[1:starts[0]]]
     if f'.include "{HALF}"' not in circuit:
         raise BenchError(f"{DECK} does not include ldo_half.spice")
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *circuit, *header_parameters,
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *circuit, *header_parameters(header),
                       *lines[starts[0]:sweeps[0]], *saves, *lines[sweeps[0]:ends[0]],
                       "", "* Report the driver's currents and A1's cascode", *report,
                       *lines[ends[0]:], ""])

@@ -6,6 +6,7 @@
 
 import re
 import subprocess
+from pathlib import Path
 
 # Prefixes of SPICE numbers
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -26,6 +27,20 @@ def number(text):
     if not match:
         raise BenchError(f"not a SPICE number: {text!r}")
     return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+# Repeat the header's parameters
+def header_parameters(header):
+    """Return the .param lines of signoff's header file
+
+    A command bench repeats them after its circuit, as signoff does for a
+    deck, so that a run's --at values win over the circuit's defaults.
+    """
+    lines = [line.strip() for line in Path(header).read_text().splitlines()
+             if line.strip().lower().startswith(".param")]
+    if not lines:
+        raise BenchError(f"{header} sets no parameters")
+    return lines
 
 
 # Run one deck in batch mode

@@ -56,23 +56,18 @@ def printed(folder, bench, run):
     """Return every "name = number" figure that one run of a bench printed
 
     run names the run's folder, such as "tt" for a bench without parameters.
+    A figure printed twice fails.
     """
     log = folder / bench / run / "run.log"
-    assert log.is_file(), f"signoff sim wrote no {log}"
-    figures = {}
-    for line in log.read_text().splitlines():
-        name, equals, number = line.partition(" = ")
-        if not equals or not name.isidentifier():
-            continue
-        assert name not in figures, f"{log} prints {name} twice"
-        figures[name] = float(number)
-    assert figures, f"{log} prints no figures"
-    return figures
+    figures = logged(log)
+    for name, values in figures.items():
+        assert len(values) == 1, f"{log} prints {name} {len(values)} times"
+    return {name: values[0] for name, values in figures.items()}
 
 
 def logged(path):
     """Return {name: [values]} of the "name = number" lines of a log"""
-    assert path.is_file(), f"no log {path}"
+    assert path.is_file(), f"signoff sim wrote no {path}"
     figures = {}
     for line in path.read_text().splitlines():
         name, equals, number = line.partition(" = ")

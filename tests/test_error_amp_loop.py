@@ -225,7 +225,7 @@ def test_garbled_inputs(tmp_path, say):
     header.write_text("* no parameters\n")
     say("header without parameters, PG level not a number")
     with pytest.raises(error_amp_loop.BenchError, match="sets no parameters"):
-        error_amp_loop.parameters(header)
+        error_amp_loop.header_parameters(header)
     with pytest.raises(error_amp_loop.BenchError, match="not a number"):
         error_amp_loop.pg_level("operating point pg_v 0.8x\n")
     with pytest.raises(error_amp_loop.BenchError, match="expected 1"):
