@@ -67,6 +67,23 @@ def test_gate_gm_against_held_output(corner, bench_rows):
     assert gate_gm == pytest.approx(held_gm, rel=0.1)
 
 
+# Transconductance into GATE against four times gm of the input device
+# Listed miss: A1's output mirrors are four times its loads, so the hand
+# figure is 4 gm of MFB. At VIN 1.352 V the bench reads 25% under it at tt
+# (1.67 against 2.24 mS), and 11% under at 1.835 V. The mirrors' diodes
+# carry their own gds, the pull-down mirror's two stages lose about 6%,
+# and MCASP in triode lowers A1's output resistance at 1.352 V, none of
+# which the hand figure holds.
+@pytest.mark.xfail(strict=True, reason="4 gm of MFB leaves out the mirrors' losses and MCASP in triode at 1.352 V")
+def test_gate_gm_against_input_device(bench_rows):
+    where = "tt vin=1.352"
+    gate_gm = value(bench_rows["tt"], "ea_gate_gm", where)
+    _, rows = simulate(CHECKS, "ea_driver_sweep", "tt", "vin=1.352")
+    device_gm = value(rows, "check_gm_mfb", where)
+    print(f"tt: into GATE {gate_gm:.4f} mS, 4 x gm of MFB {4 * device_gm:.4f} mS")
+    assert gate_gm == pytest.approx(4 * device_gm, rel=0.1)
+
+
 # Phase lag on the sweep against two single points
 def test_lag_against_two_points(bench_rows):
     where = "tt vin=1.352"

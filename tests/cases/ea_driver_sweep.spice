@@ -5,7 +5,8 @@ A1 with the PG driver, its output current swept
 * which it reads by AC. This deck sweeps the second copy's divider side
 * from 0.3 to 1.5 V and takes the largest current either way, and takes
 * the second copy's transconductance with its output held by a DC
-* difference.
+* difference. It reads gm of the first copy's MFB by name, so it runs only
+* with --schematic.
 
 * A1 drives GATE, the diode of the PG driver, with its inputs swapped as
 * in the LDO half: the divider side reaches its VREF port and the reference
@@ -52,6 +53,11 @@ Cpg3 pg3 0 5.3p
 
 .control
 set num_threads=1
+
+* Read gm of the first copy's input device by name
+op
+let gm_mfb_ms = @m.xamp1.xmfb.msky130_fd_pr__nfet_01v8[gm]*1000
+echo "gm_mfb_ms = $&gm_mfb_ms"
 
 * Take the second copy's transconductance by a DC difference
 * Its output is held, so this is A1's short-circuit transconductance, which

@@ -119,6 +119,15 @@ name = "ea_driver_point"
 deck = "tests/cases/ea_driver_point.spice"
 
 [[spec]]
+name = "check_gm_mfb"
+figure = "ea_driver_sweep.gm_mfb_ms"
+cell = "error_amp"
+unit = "mS"
+stretch = true
+about = "gm of the first copy's MFB in bench ea_driver, read by name"
+at = {vin = ["1.352"]}
+
+[[spec]]
 name = "check_held_gm"
 figure = "ea_driver_sweep.held_gm_ms"
 cell = "error_amp"
