@@ -28,7 +28,9 @@ Ports
      - common ground, the only substrate tie
    * - VREF
      - input
-     - 0.9 V
+     - 0.9 V from a low-impedance source. A resistive reference must be
+       bypassed to VSS at the pin, since A1's tail couples into an
+       undecoupled VREF and takes phase margin.
      - inverting input with respect to PG
    * - FB
      - input
@@ -342,11 +344,13 @@ Bench ea_driver (benches/ea_driver.spice) places three copies of A1 at VIN
 in the LDO half. The first drives the PG driver with PG held at 0.3 V, and
 an AC source on its divider side gives the transconductance into GATE at
 1 kHz, the transconductance into PG and that path's phase lag at 30 MHz,
-the LDO crossover that the architecture sets for 100 pF. The second has
-its output held at the first one's GATE level and gives the current that A1
-sources and sinks there with its divider side 0.4 V low and high. The
-third drives its own driver open loop into 5.3 pF with the divider side
-50 mV low and gives PG's low level.
+the LDO crossover that the architecture sets for 100 pF. Both inputs sit
+at 0.9 V. Where the LDO half biases A1, with the divider side at its level
+in the loop, ea_driver_lag fails 30 degrees at ff_hot, tt_hot and ss_hot.
+The second has its output held at the first one's GATE level and gives
+the current that A1 sources and sinks there with its divider side 0.4 V
+low and high. The third drives its own driver open loop into 5.3 pF with
+the divider side 50 mV low and gives PG's low level.
 
 .. list-table::
    :header-rows: 1
@@ -678,8 +682,11 @@ Thin-oxide stress
 
    The largest is 1.860 V, between the VIN bulk and the casp gate line of
    MCASMIRROR and MSTACK2 at ss_cold, 0.09 V inside the limit of 1.95 V.
-   Their bulks can move to their sources in wells of their own if the
-   regulator's stress bench needs the margin.
+   That holds only while the loop regulates. With VIN above 1.95 V and the
+   loop saturated, as during start-up, the load pulls the drain of an input
+   device to VIN, so A1 as built fails thin_oxide_stress.
+   The bulks of MCASMIRROR and MSTACK2 can move to their sources in wells
+   of their own if the regulator's stress bench needs the margin.
 
 Size changes that the rows pass
 -------------------------------

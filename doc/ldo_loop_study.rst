@@ -15,13 +15,14 @@ A1 drives PG through the driver, whose gate node is a diode and whose PG
 node is the loop's one integrating node. With 200 uA sunk from VOUT and the
 network retuned, the LDO half now meets the phase margin and load
 regulation rows at the three corners, and the 300 nF step. The 100 pF step
-misses by about nine times and waits for the transient path. Section "PG
-driver" gives the cause of the first probe's oscillation, every variant
-tried, the chosen driver, its bias, what sets load regulation, and its
-figures. The sections after it describe
-the first LDO half, without the driver and the minimum pass current, and
-what its figures said about DR12 to DR16 of "Design review of the
-Shunt-LDO plan".
+misses by about nine times and waits for the transient path. The step also
+fails at every C_L between 100 pF and 150 nF, so the transient path must
+close it over that range, not only at 100 pF. Section "PG driver" gives the
+cause of the first probe's oscillation, every variant tried, the chosen
+driver, its bias, what sets load regulation, and its figures. The sections
+after it describe the first LDO half, without the driver and the minimum
+pass current, and what its figures said about DR12 to DR16 of "Design
+review of the Shunt-LDO plan".
 
 The LDO half
 ------------
@@ -1734,10 +1735,10 @@ extraction.
    :header-rows: 1
 
    * - Row
-     - Worst after extraction (CI corners)
+     - Worst after extraction (CI corners unless the row names another)
      - Limit
    * - ldo_half_load_step
-     - 531.0 mV at ff_hot, 1.428 V, 100 pF, and 489 to 531 mV at every 100 pF point. Every 300 nF point is met
+     - 531.0 mV at ff_hot, 1.428 V, 100 pF, and 489 to 531 mV at every 100 pF point. Every 300 nF point is met. The step also fails at every C_L between 100 pF and 150 nF, so the transient path must close it over that range, not only at 100 pF.
      - 60 mV
    * - ldo_half_crossover
      - 7.34 MHz at ss_cold, 1.352 V, and 7.3 to 18.9 MHz at every point
@@ -1748,6 +1749,9 @@ extraction.
    * - ea_mcasp_saturation
      - -235.5 mV at tt, 1.352 V, and -45.1 mV at best (ff_hot)
      - 0 mV
+   * - crossings:shuntldo
+     - The LDO half's phase margin fails 45 degrees at ss with low R and C, 125 C, VIN 1.835 V, C_L 100 pF and no load. Of the crossings, only the LDO half's phase margin has been run, at ss with low R and C and at ff with high R and C, each at -40 and 125 C. tt with R and C at both ends, R and C at opposite ends, the LDO half's other benches and the regulator, which is not drawn yet, have not been run at the crossings.
+     - 45 deg
 
 The transient path of the next step of the study must close the 100 pF
 step (DR17). It must add pull-up on PG as well as pull-down, since on load

@@ -43,7 +43,7 @@ The schematic build prints four lines of `tclvareval(): error executing ... can'
 
 | Cell | Guide | State |
 |---|---|---|
-| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched alone and with the PG driver after extraction; ea_gate_gm is missed at ff_hot and ea_mcasp_saturation at every corner |
+| error_amp, the error amplifier A1 | doc/error_amp.rst | drawn, clean in drc, lvs and pex, benched alone and with the PG driver after extraction; ea_gate_gm is missed at ff_hot and ea_mcasp_saturation at every corner, and ea_driver_lag fails at 125 C where the LDO half biases A1 |
 | pg_driver, the PG driver of the LDO half | doc/pg_driver.rst | drawn, clean in drc, lvs and pex, benched with A1 and in the LDO half after extraction, every bias current within 20% of its design |
 | the LDO half, A1 and the PG driver with the pass device, divider, slow-rolloff network and minimum pass current of kit devices | doc/ldo_loop_study.rst | benches of both cells after extraction; phase margin, load regulation, settling and the 300 nF load step are met, the 100 pF load step and the 30 MHz crossover are missed |
 
