@@ -28,9 +28,7 @@ Ports
      - common ground, the only substrate tie
    * - VREF
      - input
-     - 0.9 V from a low-impedance source. A resistive reference must be
-       bypassed to VSS at the pin, since A1's tail couples into an
-       undecoupled VREF and takes phase margin.
+     - 0.9 V
      - inverting input with respect to PG
    * - FB
      - input
@@ -47,7 +45,11 @@ Ports
 
 FB sits on the non-inverting side because MP inverts: a rise of VOUT raises
 FB, which raises PG and turns MP down. The PG driver inverts once more, so
-the LDO half joins the divider to VREF and the reference to FB.
+the LDO half joins the divider to VREF and the reference to FB. The
+reference at FB must then come from a low-impedance source, or a resistive
+reference must be bypassed to VSS at FB, since A1's tail couples into an
+undecoupled FB and takes phase margin. A capacitor on VREF there loads the
+divider node and takes phase margin too.
 
 Bias
 ----
